@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 export TMPDIR := /tmp
 
-.PHONY: all test signoff startup-tt pm-sweep clean
+.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep clean
 
 all: logic
 
@@ -24,6 +24,14 @@ signoff: all
 # whole-circuit start-up at the typical corner
 startup-tt: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+# start-up cases beyond the specification's cold start, recorded
+startup-cases: all
+	$(PYTHON) scripts/startup_cases.py --out doc/results/startup_cases.csv -j 4
+
+# block benches at every corner, recorded
+block-benches: all
+	$(PYTHON) scripts/block_benches.py --out doc/results/block_benches.csv -j 2
 
 # phase margin against capacitance at the typical corner
 pm-sweep: all

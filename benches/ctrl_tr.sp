@@ -1,10 +1,13 @@
 ldo_ctrl start-up logic at transistor level
 
-.param tcmp = 4u
-* Run trapezoidal with KLU and a tight reltol
-* Gear stopped at a clock edge on node clk, and at the default reltol the kit flip-flops
-* lost their state between clock edges.
-.option klu reltol=1e-4
+* CMP rises 125 ns into SENSE, as the comparator does with 1 nF
+.param tcmp = 3u
+
+* Gear with a tight reltol, and 10 fF on every node
+* Trapezoidal runs stopped with 'timestep too small' at a clock edge at every corner. Gear with
+* 1 fF still stopped at ss_cold, and with 3 fF at ff_hot. 10 fF, about one short wire, lets every
+* corner run and only slows the cells, which have 250 ns to settle.
+.option method=gear reltol=1e-4 cshunt=1e-14
 
 .include build/logic/stdcells.spice
 .include build/logic/ldo_ctrl.spice
@@ -25,23 +28,20 @@ Xdut vin 0 clk rst_n cmp cmp_en dis sense_en loop_en boost hi miller_en ff_en
 set num_threads=1
 save vin loop_en mode1 mode0
 
-tran 25n 5.5u
+tran 25n 4.5u
 rusage totaltime
 
-* Mode one cycle after the loop is enabled
+* Mode 50 ns after the loop is enabled
+* A logic low may read a few nV below zero, so the mode is computed only once the latch is found.
 let latch_s = -1
-let m1 = -1
-let m0 = -1
+let mode = -1
 meas tran supply find v(vin) at=0.4u
 let half = supply / 2
 meas tran latch_s when v(loop_en)=$&half rise=1
 if latch_s gt 0
-  let sample = latch_s + 250n
+  let sample = latch_s + 50n
   meas tran m1 find v(mode1) at=$&sample
   meas tran m0 find v(mode0) at=$&sample
-end
-let mode = -1
-if m1 ge 0
   let mode = 2 * (m1 gt half) + (m0 gt half)
 end
 let latch_us = latch_s * 1e6

@@ -1,11 +1,9 @@
 * horizon-rail regulator with its start-up logic
 
-.subckt ldo_top VIN VDDL VSS VOUT VREF IBIAS VSEL CLK RST_N READY MODE1 MODE0
+.subckt ldo_top VIN VSS VOUT VREF IBIAS VSEL CLK RST_N READY MODE1 MODE0
 
-* start-up logic, synthesised from the RTL to kit cells
-* VDDL is the logic's supply pin and is bonded to VIN. It is a pin of its own because ngspice stops
-* with 'timestep too small' at a clock edge whenever the kit flip-flops run behind a source resistance.
-xctrl VDDL VSS CLK RST_N CMP CMP_EN DIS SENSE_EN LOOP_EN BOOST HI MILLER_EN FF_EN MILLER_CLR MILLER_SHORT
+* start-up logic, synthesised from the RTL to kit cells on VIN
+xctrl VIN VSS CLK RST_N CMP CMP_EN DIS SENSE_EN LOOP_EN BOOST HI MILLER_EN FF_EN MILLER_CLR MILLER_SHORT
 + MINP_HI SS_DONE READY MODE1 MODE0 ldo_ctrl
 
 * analog core, with GATE and GATEP joined

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of horizon-rail was reviewed before any circuit existed, by working concrete cases through it at the worst corner with hand calculations and small behavioural models. A second reading of the plan and the specification added the cases R1 to R5. Each case is listed below with its severity, the fix that the design carries, and the bench, make target or row that covers it. A case whose part is not built yet says so, and stays on the pending list in ``signoff/pending``.
+The plan of horizon-rail was reviewed before any circuit existed, by working concrete cases through it at the worst corner with hand calculations and small behavioural models. A second reading of the plan and the specification added the cases R1 to R5, and a review of the first cut, which read its netlists and benches, ran its CI in a clean clone and tried a co-simulated start-up, added the findings 24 to 30. Each case is listed below with its severity, the fix that the design carries, and the bench, make target or row that covers it. A case whose part is not built yet says so, and stays on the pending list in ``signoff/pending``.
 
-Note that the whole-circuit start-up bench (``startup``) does not complete yet: ngspice stops with 'timestep too small' at a clock edge, or runs out of time, as ``doc/failures.rst`` describes. Every case below whose cover names ``startup`` is therefore open until those runs complete, and the start-up rows stand on the pending list.
+The whole-circuit start-up bench (``startup``) runs the synthesised controller at gate level in Icarus through ngspice's d_cosim, with every analog block on transistors. ``make startup-cases`` runs the same bench with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, and records the results in ``doc/results/startup_cases.csv``. ``make block-benches`` runs the block benches at every corner and records them in ``doc/results/block_benches.csv``.
 
 Findings of the plan's review
 -----------------------------
@@ -31,7 +31,7 @@ Findings of the plan's review
      - Feed-forward DC output current into GATE moves VOUT by 7.4%
      - high
      - no DC path from the cell into GATE
-     - ``vout_accuracy`` in mode 2; ``ffgm_dc`` block bench
+     - ``vout_accuracy`` in mode 2; ``ffgm_dc`` in ``make block-benches``
    * - 4
      - No soft start, so 100 nF overshoots to about 1 V and misses 60 us
      - high
@@ -46,12 +46,12 @@ Findings of the plan's review
      - Warm restart or reset during sensing latches Miller on a large capacitor
      - high
      - comparator armed in RESET, current-limited discharge, SENSE only after the wait
-     - logic testbench (warm restart, reset pulse in SENSE); transistor start-up cases pending
+     - logic testbench (warm restart, reset pulse in SENSE); ``make startup-cases`` (warm restart at 100 nF and 4.7 uF, reset pulse in SENSE at 100 nF)
    * - 7
      - Output level at the start of SENSE undefined at ff_hot
      - high
      - discharge holds VOUT within 2.5 mV of 0 V; reset load is none or 9 kOhm
-     - ``discharge`` block bench at ff_hot; ``startup`` row at ff_hot
+     - ``discharge`` in ``make block-benches``; ``startup`` prints VOUT when SENSE starts, at ff_hot with no load and, in ``make startup-cases``, with 9 kOhm
    * - 8
      - Start-up CPU time of hours with 50 MHz ripple through every run
      - breaks CI
@@ -66,17 +66,17 @@ Findings of the plan's review
      - Floating comparator output into a kit gate draws 13 to 62 uA
      - medium
      - CMP driven low when the comparator is off, and gated before the synchroniser
-     - ``iq`` row (CMP level printed); ``sense_off`` block bench; logic reset test
+     - ``iq`` row (CMP level printed); ``sense_off`` in ``make block-benches``; logic reset test
    * - 11
      - Raw comparator output chatters the source under a domain load
      - medium
      - CMP sets a latch that holds the source off until RESET
-     - ``sense_cmp`` block bench; transistor start-up with the 9 kOhm load pending
+     - ``sense_cmp`` in ``make block-benches``; ``make startup-cases`` with the 9 kOhm load at 1 nF
    * - 12
      - Charge on the Miller inner node kicks GATE when the path switches in
      - medium
      - inner node held at VSS before the mode is latched
-     - ``startup`` at 1 nF; VIN-ramp start-up case pending
+     - ``startup`` at 1 nF; ``make startup-cases`` with VIN ramping and RST_N low at 1 nF, tt and ff_hot
    * - 13
      - READY rose before regulation, and load before READY upset sensing
      - medium
@@ -96,7 +96,7 @@ Findings of the plan's review
      - Disabled feed-forward cell sources 3 to 10.5 uA into GATE
      - high
      - pair and bias to VSS and mirror gate to VIN when off
-     - ``vout_accuracy`` in modes 0 and 1; ``ffgm_off`` block bench at ff_hot
+     - ``vout_accuracy`` in modes 0 and 1; ``ffgm_off`` at ff_hot in ``make block-benches``
    * - 17
      - No-load output drifts high at ff_hot and 1.32 V
      - high
@@ -111,12 +111,12 @@ Findings of the plan's review
      - Overshoot is worst with no load in reset
      - medium
      - locked start-up runs have no reset load
-     - ``startup_settle`` rows; 9 kOhm case pending as a make target
+     - ``startup_settle`` rows; ``make startup-cases`` with the 9 kOhm load
    * - 20
      - Miller transmission gate dead zone near mid-rail
      - low
      - gate placed at the VOUT end
-     - ``miller_switch`` block bench at ss_cold
+     - ``miller_switch`` at ss_cold in ``make block-benches``
    * - 21
      - Ripple through a whole start-up is out of CPU reach
      - breaks CI
@@ -131,7 +131,7 @@ Findings of the plan's review
      - Device limits of cap_cmim and narrow rppd units
      - low
      - repeated capacitor instances, divider units at least 1 um wide
-     - ``vout_accuracy``; ``divider`` block bench; LVS when drawn (pending)
+     - ``vout_accuracy``; ``divider`` in ``make block-benches``; LVS when drawn (pending)
 
 Cases of the second reading
 ---------------------------
@@ -170,3 +170,51 @@ Cases of the second reading
      - medium
      - the error is defined as the absolute difference over the transistors' undershoot
      - pending with the model
+
+Findings of the first cut's review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - No start-up row has a value, because the controller's kit cells at transistor level cost about 1 min of CPU per simulated us and stop with 'timestep too small' behind the source impedance
+     - breaks CI
+     - the start-up runs co-simulate the gate-level netlist in Icarus through d_cosim, into kit inverters on VIN behind 0.5 Ohm and 2 nH; ``ctrl_tr`` keeps the netlist at transistor level at each corner
+     - ``mode_select``, ``decision_time``, ``startup_settle`` and ``startup_settle_tt`` rows; ``ctrl_latch`` row at every corner
+   * - 25
+     - The Miller and feed-forward bands do not meet between about 7 and 47 nF, and feed-forward and none miss 45 degrees near T2 at ss_cold
+     - breaks the capacitor range
+     - not fixed yet: the band redesign with per-corner sweeps and the count map comes next
+     - pending as ``mode_bands``
+   * - 26
+     - READY rose at ss_cold with 100 nF and the output 14% low, because the ramp count ended with the reference at about 86% of VREF
+     - breaks function
+     - the ramp lasts 160 cycles (40 us), sized on the slowest corner's ramp of 27.4 us to 95% (``softstart``), so the reference has arrived when SS_DONE connects VREF
+     - ``ready_error`` row at every corner
+   * - 27
+     - A short reset at the end of SENSE leaves 600 nF at about 28 mV, which then counts as medium
+     - breaks mode selection near T2
+     - the 1400-cycle wait stays; the minimum RST_N low time goes into the datasheet; feed-forward is to hold up to 4.7 uF with the band redesign
+     - ``make startup-cases`` (1 us reset pulse at the end of SENSE at 600 nF and 1 uF); the 600 nF case is a listed miss, pending as ``startup_cases``, with the datasheet pending as ``datasheet``
+   * - 28
+     - The tail-headroom figure of ``ea`` reads device probes, which extraction renumbers
+     - breaks CI once the amplifier is drawn
+     - not fixed yet: the bench is to read nets through a replica of the tail when the amplifier is drawn
+     - pending as ``layout_ldo_erramp``
+   * - 29
+     - MODE was read at the instant LOOP_EN switched, and read 0 at 1 nF
+     - breaks mode selection
+     - ``startup`` and ``ctrl_tr`` read MODE 50 ns after LOOP_EN rises
+     - ``mode_select`` and ``ctrl_latch`` rows
+   * - 30
+     - The quiescent current of 112.3 uA leaves 7% of margin, and feed-forward mode keeps the amplifier's boost level on
+     - costs margin
+     - no circuit change yet; any current that the band redesign adds must be found elsewhere
+     - ``iq`` row in every mode

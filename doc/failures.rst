@@ -66,14 +66,14 @@ The feed-forward cell's output node is biased through a back-to-back PMOS pseudo
 Logic wrong at transistor level
 -------------------------------
 
-The synthesised controller latched Miller mode at 2.9 us in ``ctrl_tr`` although the gate-level Icarus run of the same netlist was right. At ngspice's default tolerances (trapezoidal, reltol of 1e-3) the kit flip-flops lost their state between clock edges, so a flop with D tied high followed its clock. A reltol of 1e-4, or a trtol of 1, keeps the state. Every transient bench with logic now sets ``.option klu reltol=1e-4``. Gear integration stopped with 'timestep too small' at the clock edges and is not used there.
+The synthesised controller latched Miller mode at 2.9 us in ``ctrl_tr`` although the gate-level Icarus run of the same netlist was right. At ngspice's default tolerances (trapezoidal, reltol of 1e-3) the kit flip-flops lost their state between clock edges, so a flop with D tied high followed its clock. A reltol of 1e-4, or a trtol of 1, keeps the state. The transient benches with logic were then set to ``.option klu reltol=1e-4``, and gear integration stopped with 'timestep too small' at the clock edges. Both benches have changed since (see the co-simulated start-up and the controller bench at transistor level below).
 
 Logic behind a source resistance
 --------------------------------
 
-With the input source's 0.5 Ohm in front of VIN, every start-up run stopped with 'timestep too small' at a clock edge, reported at the supply node. Runs of the controller alone show the same at 0.5 Ohm with sparse or KLU, trapezoidal or gear, any of reltol, trtol, chgtol, itl4, rshunt, gmin and xmu, with 1 nF on the node, and with the resistor written as a controlled source. The same run with 0.05 Ohm passes. The cause was not found. The logic therefore has its own supply pin, VDDL, which is bonded to VIN, and the start-up bench feeds it from the source side of the impedance while the analog core keeps the full 0.5 Ohm and 2 nH. This is a simulation limit, and it stays on the pending list.
+With the input source's 0.5 Ohm in front of VIN, every start-up run stopped with 'timestep too small' at a clock edge, reported at the supply node. Runs of the controller alone show the same at 0.5 Ohm with sparse or KLU, trapezoidal or gear, any of reltol, trtol, chgtol, itl4, rshunt, gmin and xmu, with 1 nF on the node, and with the resistor written as a controlled source. The same run with 0.05 Ohm passes. The cause was not found. The logic therefore has its own supply pin, VDDL, which is bonded to VIN, and the start-up bench feeds it from the source side of the impedance while the analog core keeps the full 0.5 Ohm and 2 nH. This was a simulation limit. The start-up runs now co-simulate the controller at gate level (below), so the logic is back on VIN and the VDDL pin is gone.
 
-With the logic on VDDL, the 1 nF and 100 nF start-up runs at tt still stopped at a clock edge (0.13 and 0.88 us), again at the supply node, while the same 1 nF run with 1 mOhm in place of 0.5 Ohm ran through. A node shunt of 1 GOhm (``rshunt=1e9``) let both runs pass the failing edges, but at about 2.7 min of CPU per simulated us. The start-up rows therefore have no value yet, and they stay on the pending list with this reason.
+With the logic on VDDL, the 1 nF and 100 nF start-up runs at tt still stopped at a clock edge (0.13 and 0.88 us), again at the supply node, while the same 1 nF run with 1 mOhm in place of 0.5 Ohm ran through. A node shunt of 1 GOhm (``rshunt=1e9``) let both runs pass the failing edges, but at about 2.7 min of CPU per simulated us. The start-up rows had no value at that point.
 
 Simulation cost of the start-up runs
 ------------------------------------
@@ -89,3 +89,28 @@ Idle comparator tap in the operating point
 ------------------------------------------
 
 One mismatch sample of ``dcreg`` at ss_cold (mode 2, 1.32 V, 0.8 V setting, sample 16) failed its operating point, with singular-matrix warnings on the comparator's rppd tap string in ``ldo_sense``, which carries no current while the comparator is off. The deck now gives every node 1 TOhm to ground, and that sample runs (-1.22 to +0.93% over its 20 samples).
+
+Co-simulated start-up
+---------------------
+
+The start-up runs now simulate the synthesised controller at gate level in Icarus through ngspice's d_cosim, with the kit's Verilog cell models, while every analog block stays on transistors. Each controller output leaves its bridge into two kit inverters on VIN behind the full 0.5 Ohm and 2 nH, so the analog switches still see real edges. The 11 runs of the start-up bench and the 3 of ``ctrl_tr`` took 9.8 minutes on 8 cores shared with other runs, and 39 minutes of CPU (``signoff sim`` of both benches at every corner). A single start-up run took 74 to 242 s, and the 100 nF run at ss_cold took 205 s, read from the file times of its run folder with every core busy.
+
+Time reversal in the co-simulation
+----------------------------------
+
+The 4.7 uF run at tt and 0.9 V stopped being judged because ngspice printed "Error: time reversal ... in Icarus Shim VPI" at the latch (24.5 us). Icarus cannot step back, so an analog step that ngspice rejects after Icarus has already run past it is reported this way. The run repeats the same way each time. With an output delay of 1 ns in place of 100 ps, with a step limit of 5 or 10 ns, or with both, the same run ends cleanly, so the bench now uses a 1 ns delay and a 10 ns step limit.
+
+READY before the reference arrived
+----------------------------------
+
+With 100 cycles (25 us) of RAMP, READY rose with the output 2.7% low at tt and 100 nF, and the review of the first cut saw 14% low at ss_cold. The soft start reaches 95% of VREF in 21.3, 24.2 and 27.4 us at ff_hot, tt and ss_cold (``softstart``), and approaches VREF slowly at the end, so SS_DONE stepped the reference by up to 100 mV. RAMP now lasts 160 cycles (40 us), and the output error when READY rises is -0.37 to +0.61% over the corners (``startup``, ``ready_error`` row).
+
+Leakage charge in the operating point
+-------------------------------------
+
+At ff_hot the 100 nF and 4.7 uF runs never latched a mode. The controller's outputs are all low in the operating point, so the discharge was off there, and the off pass array's leakage lifted the output to about 140 mV. After RST_N rose the comparator read it as a charged output, and the controller took the 1400-cycle wait of a warm restart. On silicon the discharge runs for as long as RST_N is low, so the bench now starts the output at 0 V (``.ic``), and the output then reads 0.08 mV when SENSE starts at ff_hot with 100 nF.
+
+Controller netlist at transistor level
+--------------------------------------
+
+With the controller's count at 1 nF moved into a short bench of its own (``ctrl_tr``), every corner stopped with 'timestep too small' at a clock edge under trapezoidal integration, with the supply stiff. Gear integration with 1 fF from every node to ground ran tt and ff_hot but still stopped at ss_cold, and 3 fF stopped at ff_hot. With 10 fF on every node, about one short wire, all three corners run and latch Miller mode. The bench also expected its comparator edge 4 us after reset release, which the eight armed cycles of RESET had turned into a count above T1, and it latched feed-forward. The edge now comes 125 ns into SENSE, as with 1 nF.

@@ -5,10 +5,11 @@ LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_MODELS := $(LOGIC_CELLS)/verilog/sg13g2_stdcell.v $(LOGIC_CELLS)/verilog/sg13g2_udp.v
 LOGIC_IVERILOG := iverilog -g2012 -Wno-timescale
 LOGIC_PYTHON ?= python3
+NGSPICE_LIB := $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 
 .PHONY: logic logic-test logic-bench logic-reset logic-netlist-test logic-rows
 
-logic: $(LOGIC_BUILD)/ldo_ctrl.spice
+logic: $(LOGIC_BUILD)/ldo_ctrl.spice $(LOGIC_BUILD)/ldo_ctrl_cosim.vvp $(LOGIC_BUILD)/libvvp.so
 
 $(LOGIC_BUILD)/ldo_ctrl.json $(LOGIC_BUILD)/ldo_ctrl.v: rtl/ldo_ctrl.sv flow/synth.tcl
 	@mkdir -p $(LOGIC_BUILD)
@@ -17,6 +18,18 @@ $(LOGIC_BUILD)/ldo_ctrl.json $(LOGIC_BUILD)/ldo_ctrl.v: rtl/ldo_ctrl.sv flow/syn
 
 $(LOGIC_BUILD)/ldo_ctrl.spice: $(LOGIC_BUILD)/ldo_ctrl.json scripts/spice_netlist.py
 	$(LOGIC_PYTHON) scripts/spice_netlist.py $< $@ --stdcells $(LOGIC_BUILD)/stdcells.spice --wire-cap 2f
+
+# Co-simulation image of the gate-level netlist for d_cosim
+# Verilog 2005, so that Icarus adds no $$unit scope that the ivlng shim would take for the top.
+$(LOGIC_BUILD)/ldo_ctrl_cosim.vvp: $(LOGIC_BUILD)/ldo_ctrl.v benches/lib/ldo_ctrl_cosim.v
+	iverilog -g2005 -o $@ -s ldo_ctrl_cosim $^ $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
+	@test -f $@
+
+# Link the Icarus runtime that ngspice's ivlng shim loads
+$(LOGIC_BUILD)/libvvp.so:
+	@mkdir -p $(LOGIC_BUILD)
+	@test -f $(NGSPICE_LIB)/libvvp.so || { echo "logic: no libvvp.so beside ngspice in $(NGSPICE_LIB)"; exit 1; }
+	ln -sf $(NGSPICE_LIB)/libvvp.so $@
 
 # Filter the kit models' unsupported specify paths out of the compiler's output
 $(LOGIC_BUILD)/%_rtl.vvp: tests/logic/%.sv rtl/ldo_ctrl.sv

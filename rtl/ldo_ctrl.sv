@@ -14,7 +14,11 @@ module ldo_ctrl #(
     // the comparator is up to 1 us late.
     parameter int ARM_CYCLES = 8,
     parameter int DIS_WAIT = 1400,
-    parameter int RAMP_CYCLES = 100,
+    // The soft start reaches 95% of VREF in 21.3, 24.2 and 27.4 us at ff_hot, tt
+    // and ss_cold (softstart bench). 160 cycles (40 us) leave it within 1% at
+    // ss_cold, so SS_DONE no longer steps the reference and READY rises with the
+    // output in band.
+    parameter int RAMP_CYCLES = 160,
     parameter int RAMP_LARGE_CYCLES = 1600
 ) (
     input  logic       clk,

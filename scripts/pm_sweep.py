@@ -3,39 +3,22 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+import sim_lines
+from sim_lines import spice_number
 
 CAPACITORS = ["1n", "2.2n", "4.7n", "10n", "22n", "47n", "100n", "220n", "470n", "1u", "2.2u", "4.7u", "10u"]
 LOADS = ["0", "1m", "10m"]
 SETTINGS = ["0", "1"]
 MODES = {1: "Miller", 2: "feed-forward", 0: "none"}
-LINE = re.compile(r"^stb (\S+) (.*?): (.*)$")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_number(text):
-    """The value of a number written with an optional SPICE suffix (2.2u, 10m, 1e-09)."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 def parse_line(line):
-    """Conditions and figures of one result line of `signoff sim`, or None for any other line."""
-    match = LINE.match(line.strip())
-    if not match:
-        return None
-    conditions = dict(word.split("=", 1) for word in match[2].split())
-    figures = {}
-    for word in match[3].split(", "):
-        name, value = word.split("=", 1)
-        # A figure printed more than once shows as its range, least first
-        figures[name] = min(float(part) for part in value.split(".."))
-    return match[1], conditions, figures
+    """Conditions and figures of one result line of the stability bench, or None for any other line."""
+    return sim_lines.parse_line(line, "stb")
 
 
 def sweep(config, mode, jobs, folder):

@@ -1,0 +1,29 @@
+"""Result lines of `signoff sim`"""
+
+import re
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """The value of a number written with an optional SPICE suffix (2.2u, 10m, 1e-09)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def parse_line(line, bench):
+    """Corner, conditions and figures of one result line of a bench, or None for any other line.
+
+    A figure printed more than once shows as its range, and the least value is kept.
+    """
+    match = re.match(rf"^{re.escape(bench)} (\S+)(.*?): (.*)$", line.strip())
+    if not match:
+        return None
+    conditions = dict(word.split("=", 1) for word in match[2].split())
+    figures = {}
+    for word in match[3].split(", "):
+        name, value = word.split("=", 1)
+        figures[name] = min(float(part) for part in value.split(".."))
+    return match[1], conditions, figures

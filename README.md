@@ -4,7 +4,7 @@ horizon-rail is a low-dropout regulator IP on IHP SG13G2 for a processor or acce
 
 No single compensation is stable over that range, so the regulator measures its output capacitance at start-up. With the pass device off, a 1 mA source charges the output while a 4 MHz clock counts the time to 50 mV. The count selects Miller compensation (small capacitors), a feed-forward transconductor (medium) or no compensation (large), and the mode is latched until the next reset. A soft start then ramps the reference in 20 to 30 us and READY rises.
 
-Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd. The start-up controller is SystemVerilog, synthesised by Yosys to the kit's sg13g2 cells and simulated in the start-up runs as the kit's transistor netlists.
+Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd. The start-up controller is SystemVerilog, synthesised by Yosys to the kit's sg13g2 cells. The start-up runs co-simulate that gate-level netlist in Icarus through ngspice's d_cosim, with every analog block on transistors, and a shorter bench runs the same netlist as the kit's transistor netlists at each corner.
 
 ## Block diagram
 
@@ -25,15 +25,14 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cm
        │                      └──────────────────────┘     ▼   │
  CLK ──┼──────────────────────────────────────────►┌──────────────┐
  RST_N ┴──────────────────────────────────────────►│ ctrl, FSM    ├──► READY, MODE[1:0]
- VDDL ────────────────────────────────────────────►└──────────────┘  enables to every block
+                                                   └──────────────┘  enables to every block
 ```
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| VIN | supply | 1.14 to 1.32 V |
-| VDDL | supply | logic supply, bonded to VIN |
+| VIN | supply | 1.14 to 1.32 V, also supplies the logic |
 | VSS | ground | |
 | VOUT | output | 0.8 V (VSEL low) or 0.9 V (VSEL high), 0 to 10 mA |
 | VREF | input | 0.7 V reference |
