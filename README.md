@@ -40,21 +40,21 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cm
 | CLK | input | 4 MHz, needed from RST_N release until READY |
 | RST_N | input | asynchronous reset, held low until VIN is in range and CLK runs |
 | VSEL | input | output setting |
-| READY | output | soft start finished, the domain may leave reset |
+| READY | output | soft start finished and the output within 4%, the domain may leave reset |
 | MODE[1:0] | output | latched mode: 0 none, 1 Miller, 2 feed-forward |
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` in a clean clone on 2026-12-24 (commit "Give the regulation benches a node shunt ..."), all on the schematic: no block is drawn yet. The limits are the specification's. Worst value at each corner; for output error the 3-sigma range over 20 mismatch samples.
+Figures come from the sign-off run of `.ci/run` in a clean clone on 2026-12-24 (commit "Co-simulate the start-up controller through d_cosim ..."), all on the schematic: no block is drawn yet. The limits are the specification's, except the last two rows, which are the project's own. Worst value at each corner; for output error the 3-sigma range over 20 mismatch samples. The start-up rows come from the whole circuit on transistors with the controller co-simulated at gate level.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Output error, every load, setting, input and mode (3 sigma) | within 4% | -1.99 to +1.24% | -2.23 to +1.18% | -1.83 to +2.00% | met, schematic |
 | Phase margin, 1 nF, 100 nF, 4.7 uF at 0, 1, 10 mA | at least 45 deg | 51.9 | 48.1 | 56.8 | met, schematic |
-| Mode latched for 1 nF, 100 nF, 4.7 uF | correct | no value | no value | no value | missed, runs do not complete |
-| Decision time | at most 25 us | no value | no value | no value | missed, runs do not complete |
-| Settling within 4% at 0.9 V, 1 nF and 100 nF | at most 60 us | no value | no value | no value | missed, runs do not complete |
-| Settling within 4%, both settings | at most 60 us | no value | | | missed, runs do not complete |
+| Mode latched for 1 nF, 100 nF, 4.7 uF | correct | correct | correct | correct | met, schematic |
+| Decision time | at most 25 us | 22.5 | 22.5 | 22.5 | met, schematic |
+| Settling within 4% at 0.9 V, 1 nF and 100 nF | at most 60 us | 32.4 | 36.6 | 28.8 | met, schematic |
+| Settling within 4%, both settings | at most 60 us | 32.4 | | | met, schematic |
 | Settling with 4.7 uF (model) | at most 500 us | | | | not built |
 | Supply rejection at DC | at least 36 dB | 42.1 | 42.3 | 40.7 | met, schematic |
 | Supply rejection at 100 kHz | at least 20 dB | 33.8 | 41.6 | 27.5 | met, schematic |
@@ -66,8 +66,12 @@ Figures come from the sign-off run of `.ci/run` in a clean clone on 2026-12-24 (
 | State-machine testbench misses | 0 | 0 | | | met, RTL |
 | Unknown outputs after reset | 0 | 0 | | | met, RTL |
 | Flow slack and violations | | | | | not built |
+| Output error when READY rises, 1 nF and 100 nF | within 4% | -0.10 to +0.07% | -0.37 to -0.09% | +0.36 to +0.61% | met, schematic |
+| Mode latched by the controller's transistor netlist for a count at 1 nF | Miller | Miller | Miller | Miller | met, schematic |
 
-The start-up rows have no value because ngspice stops with 'timestep too small' at a clock edge when the circuit runs behind the input source's 0.5 Ohm, and because the whole circuit costs about 1 min of CPU per simulated us while the clock runs. `doc/failures.rst` describes both, and `signoff/pending` lists every open row. The phase margin against capacitance at tt is in `doc/results/pm_sweep_tt.csv` and `doc/results/pm_sweep_tt.png` (`make pm-sweep`, schematic): Miller holds 45 degrees up to 4.7 nF, feed-forward from 47 nF to 220 nF, and none from 470 nF, so no mode covers 4.7 to 47 nF yet. The whole CI run took 15.2 minutes on 8 cores.
+The whole CI run took 19.9 minutes on 8 cores, of which the sign-off took 19.6. One co-simulated start-up run takes 1.2 to 4 minutes, and the 100 nF run at ss_cold took 205 s (`doc/failures.rst`). `signoff/pending` lists every open row.
+
+The phase margin against capacitance at tt is in `doc/results/pm_sweep_tt.csv` and `doc/results/pm_sweep_tt.png` (`make pm-sweep`, schematic): Miller holds 45 degrees up to 4.7 nF, feed-forward from 47 nF to 220 nF, and none from 470 nF, so no mode covers 4.7 to 47 nF yet. `make startup-cases` records the start-up with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load in `doc/results/startup_cases.csv`, and `make block-benches` records the block benches at every corner in `doc/results/block_benches.csv`.
 
 ## Using it
 
@@ -81,7 +85,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, which is what `.ci/run` does after the tests. `make pm-sweep` records the phase margin against output capacitance at tt in `doc/results/`.
+`make signoff` runs the whole sign-off, which is what `.ci/run` does after the tests. `make pm-sweep`, `make startup-cases` and `make block-benches` record their results in `doc/results/`.
 
 ## Files
 
@@ -90,8 +94,8 @@ Run the tests:
 | `circuits/` | one SPICE subcircuit for each block, `ldo_core` (analog core) and `ldo_top` (core and logic) |
 | `rtl/ldo_ctrl.sv` | start-up controller |
 | `flow/` | synthesis script and the logic's make rules |
-| `scripts/` | SPICE netlist writer for the synthesised logic, phase-margin sweep |
-| `benches/` | ngspice decks, one for each specification row and each block check |
+| `scripts/` | SPICE netlist writer for the synthesised logic, phase-margin sweep, start-up cases and block benches |
+| `benches/` | ngspice decks, one for each specification row and each block check; `benches/lib/` holds the bench sources and the controller's co-simulation wrapper |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | netlist writer and sweep tests, logic testbenches, test cases |
+| `tests/` | script tests, logic testbenches, test cases |
 | `doc/` | design review, design failures, recorded results |
