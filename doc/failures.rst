@@ -114,3 +114,8 @@ Controller netlist at transistor level
 --------------------------------------
 
 With the controller's count at 1 nF moved into a short bench of its own (``ctrl_tr``), every corner stopped with 'timestep too small' at a clock edge under trapezoidal integration, with the supply stiff. Gear integration with 1 fF from every node to ground ran tt and ff_hot but still stopped at ss_cold, and 3 fF stopped at ff_hot. With 10 fF on every node, about one short wire, all three corners run and latch Miller mode. The bench also expected its comparator edge 4 us after reset release, which the eight armed cycles of RESET had turned into a count above T1, and it latched feed-forward. The edge now comes 125 ns into SENSE, as with 1 nF.
+
+Reset pulse at the end of SENSE
+-------------------------------
+
+A 1 us reset pulse starting 21 us after reset release, near the end of SENSE, left 23 mV on 600 nF when SENSE started again, because the current-limited discharge runs only for the eight armed cycles of RESET. The count then ended after about 65 cycles instead of saturating at 80, and feed-forward was latched where none was meant (``make startup-cases``, tt). With 1 uF the same pulse left 16 mV and the count still saturated. The fix is not in yet: the datasheet is to state a minimum RST_N low time, and feed-forward is to hold up to 4.7 uF, so that a short count near T2 stays stable. The case stays on the pending list.

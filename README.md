@@ -69,6 +69,8 @@ Figures come from the sign-off run of `.ci/run` in a clean clone on 2026-12-24 (
 | Output error when READY rises, 1 nF and 100 nF | within 4% | -0.10 to +0.07% | -0.37 to -0.09% | +0.36 to +0.61% | met, schematic |
 | Mode latched by the controller's transistor netlist for a count at 1 nF | Miller | Miller | Miller | Miller | met, schematic |
 
+With only the domain's 1 nF, the 10 mA load that the start-up bench applies after READY (1 us edge) pulls the output down by 403 to 507 mV, against 31 to 66 mV with 100 nF (`load_drop_mv` of the same run). The specification sets no limit there, so a domain that steps its load this fast needs more than the 1 nF decap.
+
 The whole CI run took 19.9 minutes on 8 cores, of which the sign-off took 19.6. One co-simulated start-up run takes 1.2 to 4 minutes, and the 100 nF run at ss_cold took 205 s (`doc/failures.rst`). `signoff/pending` lists every open row.
 
 The phase margin against capacitance at tt is in `doc/results/pm_sweep_tt.csv` and `doc/results/pm_sweep_tt.png` (`make pm-sweep`, schematic): Miller holds 45 degrees up to 4.7 nF, feed-forward from 47 nF to 220 nF, and none from 470 nF, so no mode covers 4.7 to 47 nF yet. `make startup-cases` records the start-up with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load in `doc/results/startup_cases.csv`, and `make block-benches` records the block benches at every corner in `doc/results/block_benches.csv`.
