@@ -46,7 +46,7 @@ Findings of the plan's review
      - Warm restart or reset during sensing latches Miller on a large capacitor
      - high
      - comparator armed in RESET, current-limited discharge, SENSE only after the wait
-     - logic testbench (warm restart, reset pulse in SENSE); ``make startup-cases`` (warm restart at 100 nF and 4.7 uF, reset pulse in SENSE at 100 nF)
+     - logic testbench (warm restart, reset pulse in SENSE); ``make startup-cases`` (warm restart at 100 nF, reset pulse in SENSE at 100 nF); the warm restart at 4.7 uF did not finish there and is pending as ``startup_cases``
    * - 7
      - Output level at the start of SENSE undefined at ff_hot
      - high

@@ -93,7 +93,7 @@ One mismatch sample of ``dcreg`` at ss_cold (mode 2, 1.32 V, 0.8 V setting, samp
 Co-simulated start-up
 ---------------------
 
-The start-up runs now simulate the synthesised controller at gate level in Icarus through ngspice's d_cosim, with the kit's Verilog cell models, while every analog block stays on transistors. Each controller output leaves its bridge into two kit inverters on VIN behind the full 0.5 Ohm and 2 nH, so the analog switches still see real edges. The 11 runs of the start-up bench and the 3 of ``ctrl_tr`` took 9.8 minutes on 8 cores shared with other runs, and 39 minutes of CPU (``signoff sim`` of both benches at every corner). A single start-up run took 74 to 242 s, and the 100 nF run at ss_cold took 205 s, read from the file times of its run folder with every core busy.
+The start-up runs now simulate the synthesised controller at gate level in Icarus through ngspice's d_cosim, with the kit's Verilog cell models, while every analog block stays on transistors. Each controller output leaves its bridge into two kit inverters on VIN behind the full 0.5 Ohm and 2 nH, so the analog switches still see real edges. The 11 runs of the start-up bench and the 3 of ``ctrl_tr`` took 9.8 minutes on 8 cores shared with other runs, and 39 minutes of CPU (``signoff sim`` of both benches at every corner). A single start-up run took 74 to 242 s, and the 100 nF run at ss_cold took 205 s, read from the file times of its run folder with every core busy. The warm restart from 0.9 V with 4.7 uF in ``make startup-cases`` needs 2.7 ms of simulated time, because the current-limited discharge takes about 2 ms, and it was stopped after 153 minutes of CPU without a value. A 100 us stretch of the same run had taken 3.8 minutes.
 
 Time reversal in the co-simulation
 ----------------------------------
