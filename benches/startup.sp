@@ -63,6 +63,7 @@ iload vout 0 pwl(0 0 {twin + 3.5u} 0 {twin + 4.5u} 10m)
 
 * run length and expectations
 * The count model puts T1 = 5 near 10 nF and T2 = 80 near 400 nF.
+* Name tdecide in braces on its own, because signoff checks that every parameter it sets appears so.
 .param tdecide_run = {tdecide}
 .param tstop_run = {cout > 400n ? tdecide_run : twin + 6u}
 .csparam large = {cout > 400n ? 1 : 0}

@@ -22,6 +22,7 @@ $(LOGIC_BUILD)/ldo_ctrl.spice: $(LOGIC_BUILD)/ldo_ctrl.json scripts/spice_netlis
 # Co-simulation image of the gate-level netlist for d_cosim
 # Verilog 2005, so that Icarus adds no $$unit scope that the ivlng shim would take for the top.
 $(LOGIC_BUILD)/ldo_ctrl_cosim.vvp: $(LOGIC_BUILD)/ldo_ctrl.v benches/lib/ldo_ctrl_cosim.v
+	@rm -f $@
 	iverilog -g2005 -o $@ -s ldo_ctrl_cosim $^ $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
 	@test -f $@
 
@@ -32,12 +33,16 @@ $(LOGIC_BUILD)/libvvp.so:
 	ln -sf $(NGSPICE_LIB)/libvvp.so $@
 
 # Filter the kit models' unsupported specify paths out of the compiler's output
+# Each image is removed first, because the filter hides the compiler's exit code and only the
+# image's presence shows that it compiled.
 $(LOGIC_BUILD)/%_rtl.vvp: tests/logic/%.sv rtl/ldo_ctrl.sv
 	@mkdir -p $(LOGIC_BUILD)
+	@rm -f $@
 	$(LOGIC_IVERILOG) -o $@ -s $* rtl/ldo_ctrl.sv $< $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
 	@test -f $@
 
 $(LOGIC_BUILD)/%_gate.vvp: tests/logic/%.sv $(LOGIC_BUILD)/ldo_ctrl.v
+	@rm -f $@
 	$(LOGIC_IVERILOG) -o $@ -s $* $(LOGIC_BUILD)/ldo_ctrl.v $< $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
 	@test -f $@
 
