@@ -6,11 +6,14 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 export TMPDIR := /tmp
 
-.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep clean
+.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings clean
 
-all: logic
+all: logic layout
 
 include flow/logic.mk
+include flow/layout.mk
+include flow/layout_rules.mk
+include flow/count_map.mk
 
 # unit tests and logic benches
 test: logic
@@ -33,10 +36,19 @@ startup-cases: all
 block-benches: all
 	$(PYTHON) scripts/block_benches.py --out doc/results/block_benches.csv -j 2
 
-# phase margin against capacitance at the typical corner
+# phase margin against capacitance at one corner (make pm-sweep CORNER=ss_cold)
+CORNER ?= tt
 pm-sweep: all
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/pm_sweep.py --config $(CONFIG) --out doc/results/pm_sweep_tt.csv --plot doc/results/pm_sweep_tt.png -j 2
+	$(PYTHON) scripts/pm_sweep.py --config $(CONFIG) --corner $(CORNER) -j 3
+
+# band table from the three corners' sweeps and the count map
+bands:
+	$(PYTHON) scripts/pm_sweep.py --bands doc/results/bands.csv
+
+# block benches at the crossings of the specification's ranges, recorded
+crossings: all
+	$(PYTHON) scripts/block_benches.py --crossings --out doc/results/crossings.csv -j 3
 
 clean:
 	rm -rf build

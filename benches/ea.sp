@@ -22,6 +22,23 @@ iprobe 0 gate dc 0
 xdut vin 0 inp inn gate ibn en enb hi hib bst bstb ldo_erramp
 xload gate 0 cparasitic c=100f
 
+* replicas of the tail, pair and output devices
+* Extraction renumbers the amplifier's devices, so each replica copies one of them from
+* its nets alone: gate on the same net, drain and source made to follow the device's
+* own, and its operating point gives that device's saturation voltage.
+etail tail_r 0 xdut.tail 0 1
+ed1 d1_r 0 xdut.d1 0 1
+ed2 d2_r 0 xdut.d2 0 1
+egate gate_r 0 gate 0 1
+enx nx_r 0 xdut.nx 0 1
+evin vin_r 0 vin 0 1
+xrth tail_r xdut.ghi 0 0 sg13_lv_nmos w=20u l=2u ng=20
+xrtl tail_r ibn 0 0 sg13_lv_nmos w=1u l=2u ng=1
+xrm1 d1_r inp tail_r 0 sg13_lv_nmos w=40u l=1u ng=8
+xrm2 d2_r inn tail_r 0 sg13_lv_nmos w=40u l=1u ng=8
+xrpo0 gate_r xdut.d1 vin_r vin_r sg13_lv_pmos w=18u l=0.18u ng=4
+xrnoc gate_r xdut.nd nx_r 0 sg13_lv_nmos w=80u l=1u ng=8
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -31,11 +48,11 @@ define margin(vds, vdss) abs(vds) - abs(vdss)
 * high level
 op
 set supply = "$&v(vin)"
-let x = 1000*min(margin(@n.xdut.xmth.nsg13_lv_nmos[vds], @n.xdut.xmth.nsg13_lv_nmos[vdss]), margin(@n.xdut.xmtl.nsg13_lv_nmos[vds], @n.xdut.xmtl.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrth.nsg13_lv_nmos[vds], @n.xrth.nsg13_lv_nmos[vdss]), margin(@n.xrtl.nsg13_lv_nmos[vds], @n.xrtl.nsg13_lv_nmos[vdss]))
 set tail_hi = "$&x"
-let x = 1000*min(margin(@n.xdut.xm1.nsg13_lv_nmos[vds], @n.xdut.xm1.nsg13_lv_nmos[vdss]), margin(@n.xdut.xm2.nsg13_lv_nmos[vds], @n.xdut.xm2.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrm1.nsg13_lv_nmos[vds], @n.xrm1.nsg13_lv_nmos[vdss]), margin(@n.xrm2.nsg13_lv_nmos[vds], @n.xrm2.nsg13_lv_nmos[vdss]))
 set pair_hi = "$&x"
-let x = 1000*min(margin(@n.xdut.xpo0.nsg13_lv_pmos[vds], @n.xdut.xpo0.nsg13_lv_pmos[vdss]), margin(@n.xdut.xnoc.nsg13_lv_nmos[vds], @n.xdut.xnoc.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrpo0.nsg13_lv_pmos[vds], @n.xrpo0.nsg13_lv_pmos[vdss]), margin(@n.xrnoc.nsg13_lv_nmos[vds], @n.xrnoc.nsg13_lv_nmos[vdss]))
 set load_hi = "$&x"
 let x = -1e6*i(vvin) - 2
 set itotal_hi = "$&x"
@@ -63,11 +80,11 @@ alter vvin acmag=0
 alter vhi dc=0
 alter vhib dc=$supply
 op
-let x = 1000*margin(@n.xdut.xmtl.nsg13_lv_nmos[vds], @n.xdut.xmtl.nsg13_lv_nmos[vdss])
+let x = 1000*margin(@n.xrtl.nsg13_lv_nmos[vds], @n.xrtl.nsg13_lv_nmos[vdss])
 set tail_lo = "$&x"
-let x = 1000*min(margin(@n.xdut.xm1.nsg13_lv_nmos[vds], @n.xdut.xm1.nsg13_lv_nmos[vdss]), margin(@n.xdut.xm2.nsg13_lv_nmos[vds], @n.xdut.xm2.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrm1.nsg13_lv_nmos[vds], @n.xrm1.nsg13_lv_nmos[vdss]), margin(@n.xrm2.nsg13_lv_nmos[vds], @n.xrm2.nsg13_lv_nmos[vdss]))
 set pair_lo = "$&x"
-let x = 1000*min(margin(@n.xdut.xpo0.nsg13_lv_pmos[vds], @n.xdut.xpo0.nsg13_lv_pmos[vdss]), margin(@n.xdut.xnoc.nsg13_lv_nmos[vds], @n.xdut.xnoc.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrpo0.nsg13_lv_pmos[vds], @n.xrpo0.nsg13_lv_pmos[vdss]), margin(@n.xrnoc.nsg13_lv_nmos[vds], @n.xrnoc.nsg13_lv_nmos[vdss]))
 set load_lo = "$&x"
 let x = -1e6*i(vvin) - 2
 set itotal_lo = "$&x"

@@ -1,6 +1,14 @@
 psrr: supply rejection at 10 mA, 0.9 V setting, 100 nF, feed-forward mode
 .include build/logic/stdcells.spice
 .include circuits/ldo_core.spice
+.include circuits/ldo_erramp.spice
+.include circuits/ldo_pass.spice
+.include circuits/ldo_miller.spice
+.include circuits/ldo_ffgm.spice
+.include circuits/ldo_sense.spice
+.include circuits/ldo_divider.spice
+.include circuits/ldo_softstart.spice
+.include circuits/ldo_bias.spice
 .include benches/lib/run_mode.spice
 .include benches/lib/sources.spice
 

@@ -1,6 +1,14 @@
 stb: loop gain broken at the pass gate, in the mode that start-up picks for the capacitor
 .include build/logic/stdcells.spice
 .include circuits/ldo_core.spice
+.include circuits/ldo_erramp.spice
+.include circuits/ldo_pass.spice
+.include circuits/ldo_miller.spice
+.include circuits/ldo_ffgm.spice
+.include circuits/ldo_sense.spice
+.include circuits/ldo_divider.spice
+.include circuits/ldo_softstart.spice
+.include circuits/ldo_bias.spice
 .include benches/lib/run_mode.spice
 .include benches/lib/sources.spice
 

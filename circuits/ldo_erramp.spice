@@ -64,21 +64,4 @@ xd1off d1 EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 xd2off d2 EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 xvcpoff vcp EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 xndoff nd ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-* wire loads
-xw_tail tail VSS cparasitic c=5f
-xw_d1 d1 VSS cparasitic c=5f
-xw_d2 d2 VSS cparasitic c=5f
-xw_nd nd VSS cparasitic c=5f
-xw_nb nb VSS cparasitic c=3f
-xw_nx nx VSS cparasitic c=3f
-xw_vcp vcp VSS cparasitic c=3f
-xw_f0 f0 VSS cparasitic c=2f
-xw_f1 f1 VSS cparasitic c=2f
-xw_f2 f2 VSS cparasitic c=2f
-xw_f3 f3 VSS cparasitic c=2f
-xw_g1 g1 VSS cparasitic c=3f
-xw_g2 g2 VSS cparasitic c=3f
-xw_ghi ghi VSS cparasitic c=2f
-xw_gbst gbst VSS cparasitic c=2f
 .ends ldo_erramp

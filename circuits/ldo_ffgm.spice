@@ -53,14 +53,4 @@ xskick out kick srv VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * couple to GATE, top plate on GATE; no DC reaches the pass gate
 xck1 GATE out cap_cmim w=57.7u l=57.7u
 xck2 GATE out cap_cmim w=57.7u l=57.7u
-
-* wire loads
-xw_in in VSS cparasitic c=5f
-xw_vb vb VSS cparasitic c=3f
-xw_tail tail VSS cparasitic c=5f
-xw_d1 d1 VSS cparasitic c=5f
-xw_out out VSS cparasitic c=5f
-xw_srv srv VSS cparasitic c=3f
-xw_rs rs VSS cparasitic c=3f
-xw_kick kick VSS cparasitic c=3f
 .ends ldo_ffgm

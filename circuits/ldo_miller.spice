@@ -19,8 +19,4 @@ xclr inner CLR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * short Cc in the other modes so that only its strays load GATE
 xshn inner SHT GATE VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xshp inner SHTB GATE VIN sg13_lv_pmos w=2u l=0.13u ng=1
-
-* wire loads
-xw_inner inner VSS cparasitic c=5f
-xw_mid mid VSS cparasitic c=5f
 .ends ldo_miller

@@ -191,8 +191,8 @@ Findings of the first cut's review
    * - 25
      - The Miller and feed-forward bands do not meet between about 7 and 47 nF, and feed-forward and none miss 45 degrees near T2 at ss_cold
      - breaks the capacitor range
-     - not fixed yet: the band redesign with per-corner sweeps and the count map comes next
-     - pending as ``mode_bands``
+     - not fixed yet: three redesigns were tried and none was kept (see the failures record, "Compensation bands"); the count map script is in
+     - pending as ``mode_bands`` with the best figures, ``make count-map``
    * - 26
      - READY rose at ss_cold with 100 nF and the output 14% low, because the ramp count ended with the reference at about 86% of VREF
      - breaks function
@@ -206,8 +206,8 @@ Findings of the first cut's review
    * - 28
      - The tail-headroom figure of ``ea`` reads device probes, which extraction renumbers
      - breaks CI once the amplifier is drawn
-     - not fixed yet: the bench is to read nets through a replica of the tail when the amplifier is drawn
-     - pending as ``layout_ldo_erramp``
+     - the bench reads nets only: replicas of the tail, pair and output devices take their gates from the amplifier's nets and their drains and sources follow the amplifier's own
+     - ``ea_tail_headroom`` on the extracted amplifier (259.04 mV at ss_cold, ``signoff run signoff/ldo_erramp.toml``)
    * - 29
      - MODE was read at the instant LOOP_EN switched, and read 0 at 1 nF
      - breaks mode selection

@@ -119,3 +119,17 @@ Reset pulse at the end of SENSE
 -------------------------------
 
 A 1 us reset pulse starting 21 us after reset release, near the end of SENSE, left 23 mV on 600 nF when SENSE started again, because the current-limited discharge runs only for the eight armed cycles of RESET. The count then ended after about 65 cycles instead of saturating at 80, and feed-forward was latched where none was meant (``make startup-cases``, tt). With 1 uF the same pulse left 16 mV and the count still saturated. The fix is not in yet: the datasheet is to state a minimum RST_N low time, and feed-forward is to hold up to 4.7 uF, so that a short count near T2 stays stable. The case stays on the pending list.
+
+Compensation bands
+------------------
+
+Three redesigns of the bands were simulated with the mode forced in ``stb`` (both settings, 0, 1 and 10 mA) and none is kept, so T1 stays at 5.
+
+1. Cc of 20 pF and the amplifier's low tail halved to 0.25 uA held Miller at no load to about 28 nF at tt, but only to about 16 nF at ff_hot. The cause at ff_hot was leakage: with only their gates at VSS, the off high and boost tails (36 um of width) leaked 0.43 uA into the pair, three times the low tail. A drain switch in series with each off tail cut that to 0.02 uA.
+2. Cc of 40 to 80 pF with that switch and the minimum pass current in Miller mode raised from 60 to 80 uA (quiescent current 112.2 uA in mode 1) held Miller at no load to about 95 nF at ff_hot on the schematic. A quarter-size low tail reached the same band but lifted the output 4.2% at ff_hot and no load. Once the blocks were drawn, the extracted Miller path read 42.9 deg at 1 nF and 1 mA (tt), under the locked phase-margin row that the drawn first cut meets at 50.2 deg, so the change was withdrawn.
+3. A coordinate search over the feed-forward cell (tail 4 to 24 uA, mirror 1:1 to 1:6, one to four coupling plates, Cf, Rf, a shunt on the output node and the amplifier's boost level) found no point above 42.1 deg over 47 to 680 nF at tt, ss_cold and ff_hot. Feed-forward at 10 mA below about 47 nF stays under 45 deg in every variant, because the gate node turns resistive above the coupling corner and crossover lands past 1/(Rf Cf). The binding points were ss_cold at no load near 47 nF and 1 mA near 470 to 680 nF.
+
+Kit rule deck
+-------------
+
+The project's rule script (``make layout-rules``) was compared with the kit's KLayout deck on small layouts. The deck's Metal1 spacing check beside wide lines (M1.e) gave no marker for two 0.5 um lines 0.21 um apart, because it measures shielded, and the same pattern is used for Mn.e, Mn.f and TM2.bR. Its LU.b check flags an N+ area only when no part of it lies within 20 um of a tie, so an area running from 4 to 30 um gave no marker. The script measures both unshielded and for every part of an area, and reports them.

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ from pathlib import Path
 import sim_lines
 from sim_lines import spice_number
 
-CAPACITORS = ["1n", "2.2n", "4.7n", "10n", "22n", "47n", "100n", "220n", "470n", "1u", "2.2u", "4.7u", "10u"]
+CAPACITORS = ["1n", "1.5n", "2.2n", "3.3n", "4.7n", "6.8n", "10n", "15n", "22n", "33n", "47n", "68n",
+              "100n", "150n", "220n", "330n", "470n", "680n", "1u", "1.5u", "2.2u", "3.3u", "4.7u", "6.8u", "10u"]
 LOADS = ["0", "1m", "10m"]
 SETTINGS = ["0", "1"]
 MODES = {1: "Miller", 2: "feed-forward", 0: "none"}
@@ -21,12 +23,12 @@ def parse_line(line):
     return sim_lines.parse_line(line, "stb")
 
 
-def sweep(config, mode, jobs, folder):
-    """Run the stability bench at tt over every capacitor, load and setting in one forced mode."""
-    command = ["signoff", "sim", config, "stb", "--corner", "tt", "-j", str(jobs), "--out", str(folder),
+def sweep(config, corner, mode, jobs, folder):
+    """Run the stability bench at one corner over every capacitor, load and setting in one forced mode."""
+    command = ["signoff", "sim", config, "stb", "--corner", corner, "-j", str(jobs), "--out", str(folder),
                "--at", "cout=" + ",".join(CAPACITORS), "--at", "iload=" + ",".join(LOADS),
                "--at", "vsel=" + ",".join(SETTINGS), "--at", f"sweep_mode={mode}"]
-    print(f"pm_sweep: mode {mode} ({MODES[mode]}), {len(CAPACITORS) * len(LOADS) * len(SETTINGS)} runs", flush=True)
+    print(f"pm_sweep: {corner}, mode {mode} ({MODES[mode]}), {len(CAPACITORS) * len(LOADS) * len(SETTINGS)} runs", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     rows = []
     for line in done.stdout.splitlines():
@@ -36,13 +38,13 @@ def sweep(config, mode, jobs, folder):
         corner, conditions, figures = parsed
         if "pm_deg" not in figures:
             raise SystemExit(f"pm_sweep: no pm_deg in {line!r}")
-        rows.append({"mode": mode, "cout": spice_number(conditions["cout"]), "iload": spice_number(conditions["iload"]),
+        rows.append({"corner": corner, "mode": mode, "cout": spice_number(conditions["cout"]), "iload": spice_number(conditions["iload"]),
                      "vsel": spice_number(conditions["vsel"]),
                      "pm_deg": figures["pm_deg"], "ugf_hz": figures.get("ugf_hz", "")})
     expected = len(CAPACITORS) * len(LOADS) * len(SETTINGS)
     if len(rows) != expected:
         print(done.stdout[-3000:], done.stderr[-3000:], file=sys.stderr)
-        raise SystemExit(f"pm_sweep: mode {mode} gave {len(rows)} of {expected} results")
+        raise SystemExit(f"pm_sweep: {corner} mode {mode} gave {len(rows)} of {expected} results")
     return rows
 
 
@@ -70,38 +72,113 @@ def plot(rows, path):
     figure.savefig(path)
 
 
+def read_table(path):
+    """Rows of a recorded CSV table, skipping its comment line."""
+    with open(path) as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def thresholds(rtl):
+    """T1 and T2 as the controller's RTL sets them."""
+    text = Path(rtl).read_text()
+    values = {name: re.search(rf"parameter int {name} = (\d+)", text) for name in ("T1", "T2")}
+    if not all(values.values()):
+        raise SystemExit(f"pm_sweep: no T1 or T2 parameter in {rtl}")
+    return int(values["T1"][1]), int(values["T2"][1])
+
+
+def mode_for(count, t1, t2):
+    """The mode that the controller latches for a count."""
+    return 1 if count < t1 else (2 if count < t2 else 0)
+
+
+def band_rows(sweeps, counts, t1, t2, corners):
+    """One row for each corner and capacitor up to 4.7 uF: count range, selected modes and their worst margin."""
+    worst = {}
+    for row in sweeps:
+        key = (row["corner"], int(row["mode"]), round(spice_number(str(row["cout"])), 15))
+        worst[key] = min(worst.get(key, 999.0), float(row["pm_deg"]))
+    seen = {}
+    for row in counts:
+        if row.get("count", "") == "":
+            continue
+        key = (row["corner"], round(spice_number(row["cout"]), 15))
+        seen.setdefault(key, []).append(int(row["count"]))
+    rows = []
+    for corner in corners:
+        for text in CAPACITORS:
+            farads = round(spice_number(text), 15)
+            if farads > 4.7e-6 * 1.001:
+                continue
+            found = seen.get((corner, farads))
+            if not found:
+                rows.append({"corner": corner, "cout": text, "count": "", "mode": "", "pm_min_deg": "",
+                             "note": "no count in the count map"})
+                continue
+            low, high = min(found), max(found)
+            modes = sorted({mode_for(low, t1, t2), mode_for(high, t1, t2)}, key=[1, 2, 0].index)
+            margins = [worst.get((corner, mode, farads)) for mode in modes]
+            note = "" if None not in margins else "no sweep in the selected mode"
+            rows.append({"corner": corner, "cout": text, "count": str(low) if low == high else f"{low}-{high}",
+                         "mode": "/".join(str(mode) for mode in modes),
+                         "pm_min_deg": "" if note else f"{min(margins):.1f}", "note": note})
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/ldo.toml")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--plot")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", help="default doc/results/pm_sweep_CORNER.csv")
+    parser.add_argument("--plot", help="default beside --out as .png")
     parser.add_argument("-j", "--jobs", type=int, default=6)
     parser.add_argument("--plot-only", action="store_true", help="redraw the plot from the recorded table")
+    parser.add_argument("--bands", help="write the band table here from the recorded sweeps and count map")
+    parser.add_argument("--counts", default="doc/results/count_map.csv")
+    parser.add_argument("--rtl", default="rtl/ldo_ctrl.sv")
     args = parser.parse_args()
+    out = Path(args.out or f"doc/results/pm_sweep_{args.corner}.csv")
+    picture = Path(args.plot or out.with_suffix(".png"))
+
+    if args.bands:
+        corners = ["tt", "ss_cold", "ff_hot"]
+        sweeps = []
+        for corner in corners:
+            sweeps += [dict(row, corner=corner) for row in read_table(out.parent / f"pm_sweep_{corner}.csv")]
+        t1, t2 = thresholds(args.rtl)
+        rows = band_rows(sweeps, read_table(args.counts), t1, t2, corners)
+        with open(args.bands, "w", newline="") as handle:
+            handle.write(f"# generated by scripts/pm_sweep.py --bands (make bands) from doc/results/pm_sweep_*.csv, "
+                         f"{args.counts} and T1 = {t1}, T2 = {t2}, schematic\n")
+            writer = csv.DictWriter(handle, fieldnames=["corner", "cout", "count", "mode", "pm_min_deg", "note"])
+            writer.writeheader()
+            writer.writerows(rows)
+        short = [row for row in rows if row["pm_min_deg"] == "" or float(row["pm_min_deg"]) < 45]
+        print(f"pm_sweep: wrote {args.bands}, {len(short)} of {len(rows)} rows under 45 degrees or without a value")
+        return
 
     if args.plot_only:
-        with open(args.out) as handle:
-            rows = [{**row, "mode": int(row["mode"]), "cout": spice_number(row["cout"]), "pm_deg": float(row["pm_deg"])}
-                    for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-        plot(rows, args.plot)
-        print(f"pm_sweep: redrew {args.plot} from {args.out}")
+        rows = [{**row, "mode": int(row["mode"]), "cout": spice_number(row["cout"]), "pm_deg": float(row["pm_deg"])}
+                for row in read_table(out)]
+        plot(rows, picture)
+        print(f"pm_sweep: redrew {picture} from {out}")
         return
 
     rows = []
     for mode in MODES:
-        rows += sweep(args.config, mode, args.jobs, Path("build/pm_sweep") / f"mode{mode}")
+        rows += sweep(args.config, args.corner, mode, args.jobs, Path("build/pm_sweep") / f"{args.corner}_mode{mode}")
 
     # write the recorded table
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    with open(args.out, "w", newline="") as handle:
-        handle.write("# generated by scripts/pm_sweep.py (make pm-sweep), stb bench at tt, schematic\n")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out, "w", newline="") as handle:
+        handle.write(f"# generated by scripts/pm_sweep.py (make pm-sweep CORNER={args.corner}), stb bench at "
+                     f"{args.corner}, schematic\n")
         writer = csv.DictWriter(handle, fieldnames=["mode", "cout", "iload", "vsel", "pm_deg", "ugf_hz"])
         writer.writeheader()
-        writer.writerows(rows)
-    print(f"pm_sweep: wrote {args.out}, {sum(row['pm_deg'] < 45 for row in rows)} of {len(rows)} points under 45 degrees")
-    if args.plot:
-        plot(rows, args.plot)
-        print(f"pm_sweep: wrote {args.plot}")
+        writer.writerows([{key: value for key, value in row.items() if key != "corner"} for row in rows])
+    print(f"pm_sweep: wrote {out}, {sum(row['pm_deg'] < 45 for row in rows)} of {len(rows)} points under 45 degrees")
+    plot(rows, picture)
+    print(f"pm_sweep: wrote {picture}")
 
 
 if __name__ == "__main__":

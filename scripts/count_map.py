@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""Sense count against the output capacitor"""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import sim_lines
+
+BENCH = "sense_count"
+DECK = "benches/sense_count.sp"
+RTL = Path("rtl/ldo_ctrl.sv")
+FOLDER = Path("build/count_map")
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+NOMINAL = ["1n", "1.5n", "2.2n", "3.3n", "4.7n", "6.8n", "10n", "15n", "22n", "33n", "47n", "68n",
+           "100n", "150n", "220n", "330n", "470n", "680n", "1u", "1.5u", "2.2u", "3.3u", "4.7u", "6.8u", "10u"]
+SEEDED = ["1n", "1.5n", "2.2n", "3.3n", "4.7n", "6.8n", "10n", "15n", "22n", "33n", "220n", "330n", "470n", "680n"]
+SEED_CORNER = "tt"
+SAMPLES = 20
+
+FIELDS = ["corner", "cout", "seed", "count", "mode", "decision_us", "note"]
+FIGURES = ["count", "mode", "decision_us", "sense_cycles"]
+FAILURE = r"\berror\b|time reversal|timestep too small"
+
+# A clock edge sits within a few ns of its nominal time, so a SENSE length further than this from
+# a whole number of 250 ns cycles is a misread.
+CYCLE_TOLERANCE = 0.1
+
+
+def thresholds(text):
+    """T1 and T2 as the RTL declares them."""
+    values = {}
+    for name in ("T1", "T2"):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise ValueError(f"no parameter {name} in the controller's RTL")
+        values[name] = int(match[1])
+    return values["T1"], values["T2"]
+
+
+def latched_count(sense_cycles, mode, t2):
+    """The count that the controller latched, from the length of SENSE in clock cycles and the mode.
+
+    Every edge in SENSE counts but the one at which the synchronised comparator reads high. A count
+    that saturates at T2 counts all of them, and only it latches mode 0.
+    """
+    edges = round(sense_cycles)
+    if abs(sense_cycles - edges) > CYCLE_TOLERANCE:
+        raise ValueError(f"SENSE lasted {sense_cycles:g} cycles, not a whole number")
+    if edges < 1 or edges > t2:
+        raise ValueError(f"SENSE lasted {edges} cycles, outside 1 to T2 = {t2}")
+    if mode == 0:
+        if edges != t2:
+            raise ValueError(f"mode 0 after {edges} cycles, before the count reached T2 = {t2}")
+        return t2
+    return edges - 1
+
+
+def expected_mode(count, t1, t2):
+    """The mode that the LATCH state sets for a count."""
+    if count < t1:
+        return 1
+    if count < t2:
+        return 2
+    return 0
+
+
+def checked_row(row, figures, t1, t2):
+    """Fill a row from a run's figures, or give the reason in its note."""
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        row["note"] = f"no {', '.join(missing)} in the run's output"
+        return row
+    mode = int(figures["mode"])
+    try:
+        count = latched_count(figures["sense_cycles"], mode, t2)
+    except ValueError as error:
+        row["note"] = str(error)
+        return row
+    if int(figures["count"]) != count:
+        row["note"] = f"deck printed count {figures['count']:g} against {count} from SENSE's length"
+        return row
+    if expected_mode(count, t1, t2) != mode:
+        row["note"] = f"mode {mode} does not follow count {count}"
+        return row
+    row.update(count=count, mode=mode, decision_us=f"{figures['decision_us']:.4g}")
+    return row
+
+
+def log_figures(text):
+    """Figures that one run's log prints as 'name = number'."""
+    if re.search(FAILURE, text, re.IGNORECASE):
+        line = next(line for line in text.splitlines() if re.search(FAILURE, line, re.IGNORECASE))
+        raise ValueError(f"run failed: {line.strip()[:160]}")
+    figures = {}
+    for name in FIGURES:
+        match = re.search(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if match:
+            figures[name] = float(match[1])
+    return figures
+
+
+def config_file(folder):
+    """A configuration that adds the sense count bench to the sign-off one."""
+    path = folder / "count_map.toml"
+    path.write_text(f'include = "signoff/ldo.toml"\n\n[[bench]]\nname = "{BENCH}"\ndeck = "{DECK}"\nminutes = 30\n')
+    return path
+
+
+def nominal_rows(stdout, corner, couts, t1, t2):
+    """One row for each capacitor of a nominal sweep."""
+    rows = {cout: {"corner": corner, "cout": cout, "seed": "", "note": "no result line"} for cout in couts}
+    for line in stdout.splitlines():
+        if not line.startswith(f"{BENCH} {corner} "):
+            continue
+        try:
+            parsed = sim_lines.parse_line(line, BENCH)
+        except ValueError:
+            parsed = None
+        cout = re.search(r" cout=(\S+)", line)
+        if not cout or cout[1] not in rows:
+            continue
+        row = rows[cout[1]]
+        if parsed is None or not parsed[2]:
+            row["note"] = "no value: " + line.split(": ", 1)[-1][:160]
+            continue
+        row.pop("note")
+        checked_row(row, parsed[2], t1, t2)
+    return [rows[cout] for cout in couts]
+
+
+def sampled_rows(stdout, folder, corner, cout, t1, t2):
+    """One row for each seed of a mismatch run, from the runs' own logs."""
+    rows = []
+    summary = next((line for line in stdout.splitlines()
+                    if line.startswith(f"{BENCH} {corner} ") and f" cout={cout} " in line), None)
+    counts = re.search(r"\bcount=(\d+)(?:\.\.(\d+))?", summary or "")
+    for seed in range(1, SAMPLES + 1):
+        row = {"corner": corner, "cout": cout, "seed": seed}
+        logs = list((folder / "spec" / BENCH).glob(f"{corner}_*cout_{cout}_*_sample_{seed}/run.log"))
+        if not summary:
+            row["note"] = "no value: no result line"
+        elif len(logs) != 1:
+            row["note"] = f"{len(logs)} run logs for the seed"
+        else:
+            try:
+                checked_row(row, log_figures(logs[0].read_text(errors="replace")), t1, t2)
+            except ValueError as error:
+                row["note"] = str(error)
+        rows.append(row)
+
+    # hold the logs to the printed range
+    found = [row["count"] for row in rows if "count" in row]
+    if counts and found and (min(found), max(found)) != (int(counts[1]), int(counts[2] or counts[1])):
+        for row in rows:
+            row.setdefault("note", f"seeds give {min(found)}..{max(found)}, printed {counts[0]}")
+    return rows
+
+
+def run_task(config, task, t1, t2):
+    """Run one corner's nominal sweep or one capacitor's seeds, and return their rows."""
+    corner, couts, sampled = task
+    name = f"{corner}_{couts[0]}_seeds" if sampled else f"{corner}_nominal_{'_'.join(couts)}"
+    folder = FOLDER / name
+    command = ["signoff", "sim", str(config), BENCH, "--corner", corner, "-j", "1", "--out", str(folder),
+               "--at", "cout=" + ",".join(couts), "--at", "vsel=1"]
+    if sampled:
+        command += ["--samples", str(SAMPLES)]
+    print(f"count_map: {corner} {','.join(couts)}{f' with {SAMPLES} seeds' if sampled else ''}", flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    if sampled:
+        rows = sampled_rows(done.stdout, folder, corner, couts[0], t1, t2)
+    else:
+        rows = nominal_rows(done.stdout, corner, couts, t1, t2)
+    if any(row.get("note") for row in rows):
+        print(done.stdout[-2000:], done.stderr[-2000:], file=sys.stderr)
+    for row in rows:
+        print(f"count_map: {corner} {row['cout']} seed {row['seed'] or '-'}: "
+              f"count {row.get('count', '-')}, mode {row.get('mode', '-')}{'  ' + row['note'] if row.get('note') else ''}",
+              flush=True)
+    return rows
+
+
+def tasks(corners, couts):
+    """Runs, the long seeded ones first, so that the pool ends together."""
+    chosen = []
+    if SEED_CORNER in corners:
+        chosen += [(SEED_CORNER, [cout], True) for cout in reversed(SEEDED) if cout in couts]
+    for corner in corners:
+        chosen += [(corner, [cout], False) for cout in reversed(NOMINAL) if cout in couts]
+    return chosen
+
+
+def key(row):
+    return row["corner"], row["cout"], str(row["seed"])
+
+
+def write_table(path, rows):
+    """Write the recorded table, ordered by corner, seed and capacitance."""
+    corners = [corner for corner in CORNERS if any(row["corner"] == corner and row["seed"] == "" for row in rows)]
+    order = {cout: index for index, cout in enumerate(NOMINAL)}
+    rows = sorted(rows, key=lambda row: (CORNERS.index(row["corner"]), row["seed"] != "",
+                                         int(row["seed"] or 0), order[row["cout"]]))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by scripts/count_map.py (make count-map), {BENCH} bench co-simulated on the "
+                     f"schematic, nominal at {', '.join(corners)}, seeds 1 to {SAMPLES} at {SEED_CORNER}\n")
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="doc/results/count_map.csv")
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--corner", help="comma-separated corners")
+    parser.add_argument("--only", help="comma-separated capacitors, merged into the recorded table")
+    args = parser.parse_args()
+
+    corners = args.corner.split(",") if args.corner else CORNERS
+    couts = args.only.split(",") if args.only else NOMINAL
+    unknown = [name for name in corners if name not in CORNERS] + [cout for cout in couts if cout not in NOMINAL]
+    if unknown:
+        raise SystemExit(f"count_map: unknown corner or capacitor {', '.join(unknown)}")
+    t1, t2 = thresholds(RTL.read_text())
+    print(f"count_map: T1 = {t1}, T2 = {t2} from {RTL}", flush=True)
+
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    config = config_file(FOLDER)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        rows = [row for batch in pool.map(lambda task: run_task(config, task, t1, t2), tasks(corners, couts))
+                for row in batch]
+
+    # keep the recorded rows of the runs not made now
+    out = Path(args.out)
+    if (args.only or args.corner) and out.exists():
+        with open(out) as handle:
+            recorded = {key(row): row for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
+        recorded.update({key(row): row for row in rows})
+        rows = list(recorded.values())
+    write_table(out, rows)
+
+    failed = [f"{row['corner']} {row['cout']} seed {row['seed'] or '-'}" for row in rows if row.get("note")]
+    print(f"count_map: wrote {out}, {len(rows)} rows, {len(failed)} without a count")
+    if failed:
+        raise SystemExit(f"count_map: no count from {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main()

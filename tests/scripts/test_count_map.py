@@ -1,0 +1,209 @@
+"""Tests of the sense count map"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+import count_map
+
+FIGURES = {"count": 2.0, "mode": 1.0, "decision_us": 3.2537, "sense_cycles": 2.9998}
+
+
+def row():
+    return {"corner": "tt", "cout": "1n", "seed": ""}
+
+
+# count from the length of SENSE
+
+def test_comparator_exit_drops_the_last_edge():
+    assert count_map.latched_count(2.9998, 1, 80) == 2
+    assert count_map.latched_count(6.0003, 2, 80) == 5
+
+
+def test_saturated_count_keeps_every_edge():
+    assert count_map.latched_count(80.0, 0, 80) == 80
+    assert count_map.latched_count(80.0, 2, 80) == 79
+
+
+def test_mode_zero_before_saturation_fails():
+    with pytest.raises(ValueError):
+        count_map.latched_count(40.0, 0, 80)
+
+
+def test_length_off_the_clock_fails():
+    with pytest.raises(ValueError):
+        count_map.latched_count(2.5, 1, 80)
+    with pytest.raises(ValueError):
+        count_map.latched_count(81.0, 0, 80)
+
+
+def test_mode_follows_thresholds_on_both_sides():
+    assert [count_map.expected_mode(count, 5, 80) for count in (4, 5, 79, 80)] == [1, 2, 2, 0]
+
+
+def test_thresholds_from_rtl():
+    assert count_map.thresholds((ROOT / "rtl/ldo_ctrl.sv").read_text()) == (5, 80)
+    with pytest.raises(ValueError):
+        count_map.thresholds("parameter int T1 = 5,\n")
+
+
+# rows from the figures
+
+def test_row_takes_the_figures():
+    filled = count_map.checked_row(row(), dict(FIGURES), 5, 80)
+    assert (filled["count"], filled["mode"], filled["decision_us"]) == (2, 1, "3.254")
+    assert "note" not in filled
+
+
+def test_doubled_clock_period_is_caught():
+    assert "note" in count_map.checked_row(row(), {**FIGURES, "sense_cycles": 6.0}, 5, 80)
+
+
+def test_deck_count_one_off_is_caught():
+    assert "deck printed" in count_map.checked_row(row(), {**FIGURES, "count": 3.0}, 5, 80)["note"]
+
+
+def test_missing_figure_is_caught():
+    figures = dict(FIGURES)
+    del figures["sense_cycles"]
+    assert "no sense_cycles" in count_map.checked_row(row(), figures, 5, 80)["note"]
+
+
+def test_nominal_lines():
+    stdout = ("sense_count tt cout=1n vsel=1.0: count=2, mode=1, decision_us=3.2535, sense_cycles=2.9998\n"
+              "sense_count tt cout=470n vsel=1.0: ngspice: Error: timestep too small\n"
+              "sense_count ff_hot cout=10u vsel=1.0: count=80, mode=0, decision_us=22.5, sense_cycles=80\n")
+    rows = count_map.nominal_rows(stdout, "tt", ["1n", "470n", "10u"], 5, 80)
+    assert rows[0]["count"] == 2 and "note" not in rows[0]
+    assert rows[1]["note"].startswith("no value")
+    assert rows[2]["note"] == "no result line"
+
+
+def test_garbled_line_is_caught():
+    stdout = "sense_count tt cout=1n vsel=1.0: count=two, mode=1\n"
+    assert count_map.nominal_rows(stdout, "tt", ["1n"], 5, 80)[0]["note"].startswith("no value")
+
+
+# seeded runs from their logs
+
+def seeded_folder(tmp_path, counts, broken=None):
+    for seed, count in enumerate(counts, start=1):
+        folder = tmp_path / "spec" / "sense_count" / f"tt_cout_1n_vsel_1.0_sample_{seed}"
+        folder.mkdir(parents=True)
+        text = f"count = {count}\nmode = 1\ndecision_us = 3.25\nsense_cycles = {count + 1}.0002\n"
+        if seed == broken:
+            text = "Error: no such vector latch_t\n"
+        (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_seeded_rows(monkeypatch, tmp_path):
+    monkeypatch.setattr(count_map, "SAMPLES", 3)
+    folder = seeded_folder(tmp_path, [2, 3, 2])
+    summary = "sense_count tt cout=1n vsel=1.0 mismatch: count=2..3, mode=1\n"
+    rows = count_map.sampled_rows(summary, folder, "tt", "1n", 5, 80)
+    assert [(row["seed"], row["count"]) for row in rows] == [(1, 2), (2, 3), (3, 2)]
+
+
+def test_seed_range_against_summary(monkeypatch, tmp_path):
+    monkeypatch.setattr(count_map, "SAMPLES", 3)
+    folder = seeded_folder(tmp_path, [2, 3, 2])
+    summary = "sense_count tt cout=1n vsel=1.0 mismatch: count=2, mode=1\n"
+    assert all("note" in row for row in count_map.sampled_rows(summary, folder, "tt", "1n", 5, 80))
+
+
+def test_failed_or_missing_seed(monkeypatch, tmp_path):
+    monkeypatch.setattr(count_map, "SAMPLES", 4)
+    folder = seeded_folder(tmp_path, [2, 2, 2], broken=2)
+    summary = "sense_count tt cout=1n vsel=1.0 mismatch: count=2, mode=1\n"
+    rows = count_map.sampled_rows(summary, folder, "tt", "1n", 5, 80)
+    assert "note" not in rows[0] and rows[1]["note"].startswith("run failed") and "0 run logs" in rows[3]["note"]
+
+
+def test_one_failed_seed_keeps_the_others(monkeypatch, tmp_path):
+    monkeypatch.setattr(count_map, "SAMPLES", 3)
+    folder = seeded_folder(tmp_path, [2, 2, 3], broken=3)
+    (folder / "spec/sense_count/tt_cout_1n_vsel_1.0_sample_3/run.log").write_text(
+        "count = 3\ndoAnalyses: TRAN:  Timestep too small; time = 4.4e-06\n")
+    summary = "sense_count tt cout=1n vsel=1.0 mismatch: 1 of 3 runs failed: ngspice: Timestep too small\n"
+    rows = count_map.sampled_rows(summary, folder, "tt", "1n", 5, 80)
+    assert [row.get("count") for row in rows] == [2, 2, None] and rows[2]["note"].startswith("run failed")
+
+
+def test_no_summary_line(monkeypatch, tmp_path):
+    monkeypatch.setattr(count_map, "SAMPLES", 2)
+    folder = seeded_folder(tmp_path, [2, 2])
+    assert all(row["note"] == "no value: no result line" for row in count_map.sampled_rows("", folder, "tt", "1n", 5, 80))
+
+
+# the controller's own count, in Icarus
+
+BENCH = """
+`timescale 1ns/1ps
+module tb;
+    logic clk = 0, rst_n = 0, cmp = 0;
+    logic cmp_en, dis, sense_en, loop_en, boost, hi, miller_en, ff_en, miller_clr, miller_short, minp_hi;
+    logic ss_done, ready;
+    logic [1:0] mode;
+    real trip, sense_on, sense_off;
+    integer latched = -1;
+    ldo_ctrl dut (.*);
+    always #125 clk = !clk;
+    always @(negedge clk) if (dut.state == 3'b011) latched = dut.count;
+    initial begin
+        if (!$value$plusargs("trip=%f", trip)) $fatal(1, "no trip");
+        #2000 rst_n = 1;
+        @(posedge sense_en) sense_on = $realtime;
+        #(trip) cmp = 1;
+    end
+    initial begin
+        @(posedge sense_en);
+        @(negedge sense_en) sense_off = $realtime;
+        @(posedge loop_en) #50;
+        $display("sense_cycles=%0.4f mode=%0d count=%0d", (sense_off - sense_on) / 250.0, mode, latched);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_count_matches_rtl(tmp_path):
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    (tmp_path / "tb.sv").write_text(BENCH)
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(image), "-s", "tb", str(ROOT / "rtl/ldo_ctrl.sv"),
+                    str(tmp_path / "tb.sv"), str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v")],
+                   capture_output=True, text=True)
+    assert image.exists(), "the controller's RTL did not compile"
+
+    # trips near every edge, and across the edge where the count saturates
+    trips = [step * 250 + offset for step in range(0, 82, 3) for offset in (3, 247)] + [19510, 19740, 19760]
+    print(f"test_count_map: {len(trips)} comparator trips against the RTL")
+    for trip in trips:
+        done = subprocess.run(["vvp", "-n", str(image), f"+trip={trip}"], capture_output=True, text=True, check=True)
+        line = next(line for line in done.stdout.splitlines() if line.startswith("sense_cycles="))
+        figures = dict(word.split("=") for word in line.split())
+        count = count_map.latched_count(float(figures["sense_cycles"]), int(figures["mode"]), 80)
+        # The comparator is sampled at the first edge after the trip and seen two edges later.
+        assert count == int(figures["count"]) == min(math.ceil(trip / 250) + 1, 80), line
+        assert int(figures["mode"]) == count_map.expected_mode(count, 5, 80)
+
+
+def test_table_order_and_header(tmp_path):
+    rows = [{"corner": "tt", "cout": "470n", "seed": "", "count": 80, "mode": 0},
+            {"corner": "tt", "cout": "1n", "seed": 2, "count": 2, "mode": 1},
+            {"corner": "tt", "cout": "1n", "seed": "", "count": 2, "mode": 1},
+            {"corner": "ss_cold", "cout": "1n", "seed": "", "note": "no result line"}]
+    path = tmp_path / "map.csv"
+    count_map.write_table(path, rows)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# generated by scripts/count_map.py (make count-map)") and "tt, ss_cold" in lines[0]
+    assert lines[1] == "corner,cout,seed,count,mode,decision_us,note"
+    assert [line.split(",")[:3] for line in lines[2:]] == [["tt", "1n", ""], ["tt", "470n", ""], ["tt", "1n", "2"],
+                                                            ["ss_cold", "1n", ""]]
