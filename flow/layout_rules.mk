@@ -1,6 +1,6 @@
 # Layout rule check of the drawn blocks
 
-LAYOUT_RULES_BLOCKS := ldo_erramp ldo_ffgm ldo_miller
+LAYOUT_RULES_BLOCKS := $(LAYOUT_BLOCKS)
 LAYOUT_RULES_BUILD := build/layout_rules
 LAYOUT_RULES_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 

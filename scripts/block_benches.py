@@ -9,7 +9,9 @@ from pathlib import Path
 
 import sim_lines
 
-BENCHES = ["discharge", "divider", "ffgm_dc", "ffgm_off", "miller_switch", "sense_cmp", "sense_off", "softstart", "ea"]
+# Block benches of their own, and those that signoff/ldo.toml already runs
+OWN_BENCHES = ["discharge", "divider", "ffgm_dc", "ffgm_off", "miller_switch", "sense_cmp", "sense_off", "softstart"]
+BENCHES = OWN_BENCHES + ["ea"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # Crossings that the specification's ranges allow beyond its three corners
@@ -27,9 +29,7 @@ CROSSINGS = {
 def config_file(folder, crossings=False):
     """A configuration that adds the block benches, and the crossing corners if asked, to the sign-off one."""
     text = 'include = "signoff/ldo.toml"\n'
-    for bench in BENCHES:
-        if bench == "ea":
-            continue
+    for bench in OWN_BENCHES:
         text += f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\nminutes = 10\n'
     if crossings:
         for name, corner in CROSSINGS.items():
@@ -77,15 +77,18 @@ def main():
     corners = list(CROSSINGS) if args.crossings else CORNERS
     print(f"block_benches: {len(BENCHES)} benches at {', '.join(corners)}", flush=True)
     rows = []
+    logs = []
     for corner in corners:
         done = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", corner, "-j", str(args.jobs),
                                "--out", str(folder / f"run_{corner}")], capture_output=True, text=True)
         rows += collect(done.stdout)
+        logs.append(done)
         print(f"block_benches: {corner} done", flush=True)
     ran = {(row["bench"], row["corner"]) for row in rows}
     missing = [f"{bench} {corner}" for bench in BENCHES for corner in corners if (bench, corner) not in ran]
     if missing:
-        print(done.stdout[-3000:], done.stderr[-3000:], file=sys.stderr)
+        for done in logs:
+            print(done.stdout[-3000:], done.stderr[-3000:], file=sys.stderr)
         raise SystemExit(f"block_benches: no result line for {', '.join(missing)}")
 
     # write the recorded table

@@ -45,7 +45,7 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cm
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` in a clean clone on 2026-12-24 (commit "Co-simulate the start-up controller through d_cosim ..."), all on the schematic. The error amplifier, the feed-forward cell and the Miller path are now drawn by layout/draw_core.py (`make layout`), and `signoff run` on signoff/ldo_erramp.toml, ldo_ffgm.toml and ldo_miller.toml checks DRC, LVS and each block's row on its extracted netlist; the models configuration simulates those three blocks extracted. The limits are the specification's, except the last two rows, which are the project's own. Worst value at each corner; for output error the 3-sigma range over 20 mismatch samples. The start-up rows come from the whole circuit on transistors with the controller co-simulated at gate level.
+Figures come from the sign-off run of `.ci/run` in a clean clone on 2026-12-24 (commit "Co-simulate the start-up controller through d_cosim ..."), all on the schematic. The error amplifier, the feed-forward cell and the Miller path are now drawn by layout/draw_core.py (`make layout`), and `signoff run` on signoff/ldo_erramp.toml, ldo_ffgm.toml and ldo_miller.toml checks DRC, LVS and each block's row on its extracted netlist; the models configuration simulates those three blocks extracted. The table below has not been refreshed from that later run (commit "Draw the error amplifier, feed-forward cell and Miller path ..."), so its figures are still the schematic ones. The limits are the specification's, except the last two rows, which are the project's own. Worst value at each corner; for output error the 3-sigma range over 20 mismatch samples. The start-up rows come from the whole circuit on transistors with the controller co-simulated at gate level.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
