@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 export TMPDIR := /tmp
 
-.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings clean
+.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings poles clean
 
 all: logic layout
 
@@ -45,6 +45,10 @@ pm-sweep: all
 # band table from the three corners' sweeps and the count map
 bands:
 	$(PYTHON) scripts/pm_sweep.py --bands doc/results/bands.csv
+
+# loop parameters at each mode and load, for the notes on the band edges, recorded
+poles: logic
+	$(PYTHON) scripts/poles.py --out doc/results/poles.csv -j 1
 
 # block benches at the crossings of the specification's ranges, recorded
 crossings: all

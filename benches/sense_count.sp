@@ -11,7 +11,8 @@ sense_count: count that the controller latches for the output capacitor, logic c
 
 * cold start, reset released at trel
 .param trel=2u
-.param t2=80
+* T2 as the RTL sets it; scripts/count_map.py passes the RTL's own value
+.param t2=55
 
 * supply without ripple
 vsup vsrc 0 {vdd}

@@ -62,14 +62,14 @@ iload vout 0 pwl(0 0 {twin + 3.5u} 0 {twin + 4.5u} 10m)
 .ic v(vout)={vstart}
 
 * run length and expectations
-* The count model puts T1 = 5 near 10 nF and T2 = 80 near 400 nF.
+* The count map puts T1 = 6 between 15 and 22 nF and T2 = 55 between 220 and 330 nF.
 * Name tdecide in braces on its own, because signoff checks that every parameter it sets appears so.
 .param tdecide_run = {tdecide}
-.param tstop_run = {cout > 400n ? tdecide_run : twin + 6u}
-.csparam large = {cout > 400n ? 1 : 0}
+.param tstop_run = {cout > 270n ? tdecide_run : twin + 6u}
+.csparam large = {cout > 270n ? 1 : 0}
 .csparam tstop = {tstop_run}
 .csparam vset = {0.8 + 0.1*vsel}
-.csparam expected = {cout < 10n ? 1 : (cout < 400n ? 2 : 0)}
+.csparam expected = {cout < 18n ? 1 : (cout < 270n ? 2 : 0)}
 .csparam vhalf = {vdd/2}
 .csparam tlast = {tlast}
 .csparam twin = {twin}

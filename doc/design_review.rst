@@ -191,8 +191,8 @@ Findings of the first cut's review
    * - 25
      - The Miller and feed-forward bands do not meet between about 7 and 47 nF, and feed-forward and none miss 45 degrees near T2 at ss_cold
      - breaks the capacitor range
-     - not fixed yet: three redesigns were tried and none was kept (see the failures record, "Compensation bands"); the count map script is in
-     - pending as ``mode_bands`` with the best figures, ``make count-map``
+     - not fixed yet: three redesigns were tried and none was kept (see the failures record, "Compensation bands"); the band edges are analysed in the notes on the compensation bands, and T1 = 6 and T2 = 55 come from ranking every pair of thresholds on the band table
+     - ``make pm-sweep`` at tt, ss_cold and ff_hot, ``make count-map`` and ``make bands`` (``doc/results/bands.csv``: 21 of 69 rows under 45 deg, worst 24.4 deg, Miller at 15 nF, ff_hot); pending as ``mode_bands``
    * - 26
      - READY rose at ss_cold with 100 nF and the output 14% low, because the ramp count ended with the reference at about 86% of VREF
      - breaks function

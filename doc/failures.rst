@@ -123,11 +123,13 @@ A 1 us reset pulse starting 21 us after reset release, near the end of SENSE, le
 Compensation bands
 ------------------
 
-Three redesigns of the bands were simulated with the mode forced in ``stb`` (both settings, 0, 1 and 10 mA) and none is kept, so T1 stays at 5.
+Three redesigns of the bands were simulated with the mode forced in ``stb`` (both settings, 0, 1 and 10 mA) and none is kept.
 
 1. Cc of 20 pF and the amplifier's low tail halved to 0.25 uA held Miller at no load to about 28 nF at tt, but only to about 16 nF at ff_hot. The cause at ff_hot was leakage: with only their gates at VSS, the off high and boost tails (36 um of width) leaked 0.43 uA into the pair, three times the low tail. A drain switch in series with each off tail cut that to 0.02 uA.
 2. Cc of 40 to 80 pF with that switch and the minimum pass current in Miller mode raised from 60 to 80 uA (quiescent current 112.2 uA in mode 1) held Miller at no load to about 95 nF at ff_hot on the schematic. A quarter-size low tail reached the same band but lifted the output 4.2% at ff_hot and no load. Once the blocks were drawn, the extracted Miller path read 42.9 deg at 1 nF and 1 mA (tt), under the locked phase-margin row that the drawn first cut meets at 50.2 deg, so the change was withdrawn.
 3. A coordinate search over the feed-forward cell (tail 4 to 24 uA, mirror 1:1 to 1:6, one to four coupling plates, Cf, Rf, a shunt on the output node and the amplifier's boost level) found no point above 42.1 deg over 47 to 680 nF at tt, ss_cold and ff_hot. Feed-forward at 10 mA below about 47 nF stays under 45 deg in every variant, because the gate node turns resistive above the coupling corner and crossover lands past 1/(Rf Cf). The binding points were ss_cold at no load near 47 nF and 1 mA near 470 to 680 nF.
+
+The first cut's bands were then recorded at tt, ss_cold and ff_hot on the extracted core (``make pm-sweep``) and joined with the count map (``make count-map``) in the band table (``make bands``). Ranking every pair of thresholds on that table (``scripts/pm_sweep.py --bands ... --rank``) put T1 = 6 first, with every T2 from 48 to 63 equal, so T1 moved from 5 to 6 and T2 from 80 to 55, the middle of the gap between the counts of 220 nF and 330 nF. The worst row is still Miller at 15 nF at ff_hot (24.4 deg). The design notes on the band edges are in ``doc/compensation.rst``.
 
 Kit rule deck
 -------------

@@ -1,14 +1,18 @@
 // Start-up controller
 
 module ldo_ctrl #(
-    // Thresholds from the count model (one count spans 3.4 to 6.4 nF, 1 nF
-    // counts 1 to 3, 4.7 uF saturates). The phase-margin sweep at tt
-    // (make pm-sweep, doc/results/pm_sweep_tt.csv) keeps T2 = 80: none holds
-    // 45 degrees from 470 nF and feed-forward to 220 nF, against 272 to 512 nF
-    // for a count of 80. It leaves T1 open: Miller holds to 4.7 nF and
-    // feed-forward only from 47 nF, so no count closes the gap between them.
-    parameter int T1 = 5,
-    parameter int T2 = 80,
+    // Thresholds from the band table (make bands, doc/results/bands.csv), which
+    // joins the phase-margin sweeps at tt, ss_cold and ff_hot (make pm-sweep)
+    // with the counts that the sense block and this controller give each
+    // capacitor (make count-map). Ranking every pair on that table
+    // (scripts/pm_sweep.py --bands ... --rank) puts T1 = 6 first, with every
+    // T2 from 48 to 63 equal: 220 nF counts 43 to 47 and 330 nF 63 to 70 over
+    // the corners. T2 = 55 sits in the middle of that gap, so that mismatch
+    // moves neither capacitor across it. 1 to 15 nF latch Miller, 22 to 220 nF
+    // feed-forward, and 330 nF and up saturate into none. The bands do not
+    // meet yet: the worst row is Miller at 15 nF, ff_hot.
+    parameter int T1 = 6,
+    parameter int T2 = 55,
     // The comparator is valid 2 cycles after cmp_en rises. Judge from 8 cycles
     // so that a reset pulse in RUN with a charged output still reads high when
     // the comparator is up to 1 us late.

@@ -48,7 +48,9 @@ def test_mode_follows_thresholds_on_both_sides():
 
 
 def test_thresholds_from_rtl():
-    assert count_map.thresholds((ROOT / "rtl/ldo_ctrl.sv").read_text()) == (5, 80)
+    assert count_map.thresholds("    parameter int T1 = 6,\n    parameter int T2 = 55,\n") == (6, 55)
+    t1, t2 = count_map.thresholds((ROOT / "rtl/ldo_ctrl.sv").read_text())
+    assert 1 <= t1 < t2 <= 80
     with pytest.raises(ValueError):
         count_map.thresholds("parameter int T1 = 5,\n")
 
@@ -182,6 +184,7 @@ def test_count_matches_rtl(tmp_path):
                    capture_output=True, text=True)
     assert image.exists(), "the controller's RTL did not compile"
 
+    t1, t2 = count_map.thresholds((ROOT / "rtl/ldo_ctrl.sv").read_text())
     # trips near every edge, and across the edge where the count saturates
     trips = [step * 250 + offset for step in range(0, 82, 3) for offset in (3, 247)] + [19510, 19740, 19760]
     print(f"test_count_map: {len(trips)} comparator trips against the RTL")
@@ -189,10 +192,10 @@ def test_count_matches_rtl(tmp_path):
         done = subprocess.run(["vvp", "-n", str(image), f"+trip={trip}"], capture_output=True, text=True, check=True)
         line = next(line for line in done.stdout.splitlines() if line.startswith("sense_cycles="))
         figures = dict(word.split("=") for word in line.split())
-        count = count_map.latched_count(float(figures["sense_cycles"]), int(figures["mode"]), 80)
+        count = count_map.latched_count(float(figures["sense_cycles"]), int(figures["mode"]), t2)
         # The comparator is sampled at the first edge after the trip and seen two edges later.
-        assert count == int(figures["count"]) == min(math.ceil(trip / 250) + 1, 80), line
-        assert int(figures["mode"]) == count_map.expected_mode(count, 5, 80)
+        assert count == int(figures["count"]) == min(math.ceil(trip / 250) + 1, t2), line
+        assert int(figures["mode"]) == count_map.expected_mode(count, t1, t2)
 
 
 def test_table_order_and_header(tmp_path):
@@ -207,3 +210,16 @@ def test_table_order_and_header(tmp_path):
     assert lines[1] == "corner,cout,seed,count,mode,decision_us,note"
     assert [line.split(",")[:3] for line in lines[2:]] == [["tt", "1n", ""], ["tt", "470n", ""], ["tt", "1n", "2"],
                                                             ["ss_cold", "1n", ""]]
+
+
+def test_seeds_go_near_the_thresholds_and_to_the_first_saturated():
+    counts = {"1n": 2, "15n": 4, "22n": 6, "33n": 8, "47n": 11, "220n": 53, "330n": 55, "470n": 55}
+    rows = [{"corner": "tt", "cout": cout, "seed": "", "count": count} for cout, count in counts.items()]
+    rows += [{"corner": "ss_cold", "cout": "47n", "seed": "", "count": 6}]
+    assert count_map.seeded(rows, list(counts), 6, 55) == ["15n", "22n", "33n", "220n", "330n"]
+
+
+def test_seeds_need_every_nominal_count():
+    rows = [{"corner": "tt", "cout": "1n", "seed": "", "count": 2}, {"corner": "tt", "cout": "15n", "seed": "", "count": ""}]
+    with pytest.raises(SystemExit):
+        count_map.seeded(rows, ["1n", "15n"], 6, 55)

@@ -45,3 +45,45 @@ def test_garbled_number_fails():
         pm_sweep.spice_number("1x")
     with pytest.raises(ValueError):
         pm_sweep.spice_number("")
+
+
+def sweep_rows(margins):
+    """Sweep rows from {(mode, cout): margin} at tt, one load and setting each."""
+    return [{"corner": "tt", "mode": mode, "cout": cout, "pm_deg": margin} for (mode, cout), margin in margins.items()]
+
+
+# three capacitors counting 2, 6 and 80; Miller good only at the first, none only at the last
+SWEEPS = sweep_rows({(1, "1n"): 60, (2, "1n"): 10, (0, "1n"): -20,
+                     (1, "22n"): 30, (2, "22n"): 50, (0, "22n"): 5,
+                     (1, "4.7u"): 20, (2, "4.7u"): 40, (0, "4.7u"): 70})
+COUNTS = [{"corner": "tt", "cout": "1n", "count": "2"}, {"corner": "tt", "cout": "22n", "count": "6"},
+          {"corner": "tt", "cout": "4.7u", "count": "80"}]
+
+
+def test_band_rows_select_mode_by_count(monkeypatch):
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "22n", "4.7u"])
+    rows = pm_sweep.band_rows(SWEEPS, COUNTS, 5, 80, ["tt"])
+    assert [(row["cout"], row["mode"], row["pm_min_deg"]) for row in rows] == [
+        ("1n", "1", "60.0"), ("22n", "2", "50.0"), ("4.7u", "0", "70.0")]
+
+
+def test_band_rows_take_both_modes_over_a_count_range(monkeypatch):
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "22n", "4.7u"])
+    counts = COUNTS + [{"corner": "tt", "cout": "22n", "count": "4"}]
+    row = pm_sweep.band_rows(SWEEPS, counts, 5, 80, ["tt"])[1]
+    assert (row["count"], row["mode"], row["pm_min_deg"]) == ("4-6", "1/2", "30.0")
+
+
+def test_band_rows_without_a_count_give_no_margin(monkeypatch):
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "22n", "4.7u"])
+    row = pm_sweep.band_rows(SWEEPS, COUNTS[:2], 5, 80, ["tt"])[2]
+    assert row["pm_min_deg"] == "" and row["note"]
+
+
+def test_ranking_puts_the_thresholds_that_split_the_counts_first(monkeypatch):
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "22n", "4.7u"])
+    worst, short, t1, t2 = pm_sweep.ranked_thresholds(SWEEPS, COUNTS, ["tt"], t2_max=80)[0]
+    assert worst == 50.0 and short == 0
+    assert 3 <= t1 <= 6 and t2 == 80
+    # the worst of all: every capacitor in feed-forward or none where it is weakest
+    assert pm_sweep.ranked_thresholds(SWEEPS, COUNTS, ["tt"], t2_max=80)[-1][0] == -20.0

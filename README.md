@@ -87,7 +87,18 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, which is what `.ci/run` does after the tests. `make pm-sweep`, `make startup-cases` and `make block-benches` record their results in `doc/results/`.
+`make signoff` runs the whole sign-off, which is what `.ci/run` does after the tests. These targets record their results in `doc/results/`:
+
+| Target | Records |
+|---|---|
+| `make pm-sweep CORNER=tt` (also `ss_cold`, `ff_hot`) | phase margin of each mode against 25 capacitors from 1 nF to 10 uF, 0, 1 and 10 mA, both settings, `pm_sweep_CORNER.csv` and `.png` |
+| `make count-map` | the count that the sense block and the controller give each capacitor at each corner, with 20 seeds at tt near T1 and T2, `count_map.csv` |
+| `make bands` | the band table joining the two, `bands.csv` |
+| `make poles` | loop parameters at each mode and load for the notes on the band edges, `poles.csv` |
+| `make startup-cases` | start-up with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, `startup_cases.csv` |
+| `make block-benches` | block benches at every corner, `block_benches.csv` |
+| `make crossings` | block benches at five crossings of the ranges, `crossings.csv` |
+| `make layout`, `make layout-images` | GDS of the drawn blocks in `build/layout/`, their pictures in `doc/` |
 
 ## Files
 
@@ -96,8 +107,9 @@ Run the tests:
 | `circuits/` | one SPICE subcircuit for each block, `ldo_core` (analog core) and `ldo_top` (core and logic) |
 | `rtl/ldo_ctrl.sv` | start-up controller |
 | `flow/` | synthesis script and the logic's make rules |
-| `scripts/` | SPICE netlist writer for the synthesised logic, phase-margin sweep, start-up cases and block benches |
+| `scripts/` | SPICE netlist writer for the synthesised logic, phase-margin sweep and band table, count map, loop parameters, start-up cases, block benches, layout rule check, per-corner table of a sign-off run |
 | `benches/` | ngspice decks, one for each specification row and each block check; `benches/lib/` holds the bench sources and the controller's co-simulation wrapper |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | script tests, logic testbenches, test cases |
-| `doc/` | design review, design failures, recorded results |
+| `layout/` | the drawing script of the error amplifier, feed-forward cell and Miller path |
+| `doc/` | design review, design failures, notes on the compensation bands (`compensation.rst`), recorded results, layout pictures |
