@@ -201,8 +201,8 @@ Findings of the first cut's review
    * - 27
      - A short reset at the end of SENSE leaves 600 nF at about 28 mV, which then counts as medium
      - breaks mode selection near T2
-     - the 1400-cycle wait stays; the minimum RST_N low time goes into the datasheet; feed-forward is to hold up to 4.7 uF with the band redesign
-     - ``make startup-cases`` (1 us reset pulse at the end of SENSE at 600 nF and 1 uF); the 600 nF case is a listed miss, pending as ``startup_cases``, with the datasheet pending as ``datasheet``
+     - T2 = 55 ends a saturated count after 55 cycles, so 600 nF with 15.5 mV left still saturates and latches none; the 1400-cycle wait stays; capacitors just above T2 can still count short after such a pulse, so the minimum RST_N low time goes into the datasheet, and feed-forward does not hold up to 4.7 uF yet
+     - ``make startup-cases`` (1 us reset pulse 1.5 us before the end of SENSE at 600 nF and 1 uF, both latch none with T1 = 6 and T2 = 55); the datasheet is pending as ``datasheet`` and feed-forward at large capacitors as ``mode_bands``
    * - 28
      - The tail-headroom figure of ``ea`` reads device probes, which extraction renumbers
      - breaks CI once the amplifier is drawn

@@ -118,7 +118,7 @@ With the controller's count at 1 nF moved into a short bench of its own (``ctrl_
 Reset pulse at the end of SENSE
 -------------------------------
 
-A 1 us reset pulse starting 21 us after reset release, near the end of SENSE, left 23 mV on 600 nF when SENSE started again, because the current-limited discharge runs only for the eight armed cycles of RESET. The count then ended after about 65 cycles instead of saturating at 80, and feed-forward was latched where none was meant (``make startup-cases``, tt). With 1 uF the same pulse left 16 mV and the count still saturated. The fix is not in yet: the datasheet is to state a minimum RST_N low time, and feed-forward is to hold up to 4.7 uF, so that a short count near T2 stays stable. The case stays on the pending list.
+A 1 us reset pulse starting 21 us after reset release, near the end of SENSE, left 23 mV on 600 nF when SENSE started again, because the current-limited discharge runs only for the eight armed cycles of RESET. The count then ended after about 65 cycles instead of saturating at 80, and feed-forward was latched where none was meant (``make startup-cases``, tt). With 1 uF the same pulse left 16 mV and the count still saturated. Once T2 moved from 80 to 55 (see "Compensation bands"), the same pulse 1.5 us before the end of SENSE left 15.5 mV on 600 nF and the count still saturated, so none was latched (``make startup-cases``, tt). A capacitor just above T2 can still count short after such a pulse, so the datasheet is to state a minimum RST_N low time.
 
 Compensation bands
 ------------------
