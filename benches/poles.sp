@@ -53,7 +53,7 @@ let go_snk = @n.xdut.xea.xnoc.nsg13_lv_nmos[gds]*@n.xdut.xea.xno.nsg13_lv_nmos[g
 let re = 1/(go_src + go_snk)
 * feed-forward pair
 let gmf = @n.xdut.xff.xm1.nsg13_lv_nmos[gm]
-* output node conductance: pass, divider and load
+* divider ratio of the setting
 let beta = (v(vsel) gt v(vin)/2) ? 0.7778 : 0.875
 * the stb bench loads the output with a current source, so only the pass and the divider (90 kOhm)
 let gout = gdsp + 1/90k

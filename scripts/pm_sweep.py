@@ -78,8 +78,8 @@ def read_table(path):
         return list(csv.DictReader(line for line in handle if not line.startswith("#")))
 
 
-def band_rows(sweeps, counts, t1, t2, corners):
-    """One row for each corner and capacitor up to 4.7 uF: count range, selected modes and their worst margin."""
+def band_inputs(sweeps, counts):
+    """The worst margin of each corner, mode and capacitor, and the counts of each corner and capacitor."""
     worst = {}
     for row in sweeps:
         key = (row["corner"], int(row["mode"]), round(spice_number(str(row["cout"])), 15))
@@ -90,6 +90,16 @@ def band_rows(sweeps, counts, t1, t2, corners):
             continue
         key = (row["corner"], round(spice_number(row["cout"]), 15))
         seen.setdefault(key, []).append(int(row["count"]))
+    return worst, seen
+
+
+def band_rows(sweeps, counts, t1, t2, corners):
+    """One row for each corner and capacitor up to 4.7 uF: count range, selected modes and their worst margin."""
+    return selected_rows(*band_inputs(sweeps, counts), t1, t2, corners)
+
+
+def selected_rows(worst, seen, t1, t2, corners):
+    """The band table's rows for one T1 and T2, from band_inputs."""
     rows = []
     for corner in corners:
         for text in CAPACITORS:
@@ -113,10 +123,11 @@ def band_rows(sweeps, counts, t1, t2, corners):
 
 def ranked_thresholds(sweeps, counts, corners, t2_max=80):
     """Every (T1, T2) with its worst margin and its rows under 45 degrees, best first."""
+    inputs = band_inputs(sweeps, counts)
     ranked = []
     for t2 in range(2, t2_max + 1):
         for t1 in range(1, t2):
-            rows = band_rows(sweeps, counts, t1, t2, corners)
+            rows = selected_rows(*inputs, t1, t2, corners)
             margins = [float(row["pm_min_deg"]) for row in rows if row["pm_min_deg"] != ""]
             if len(margins) != len(rows):
                 continue
