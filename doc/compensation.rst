@@ -5,6 +5,80 @@ These notes place the poles and zeros of the loop at the edge of each compensati
 
 Symbols: gm_p is the pass array's transconductance, Gm the error amplifier's (pair gm times its mirror ratio, 1 at the low level and 4 with HI), Re its output resistance and A = Gm Re its gain, Cg the gate node's capacitance, Co the output capacitor, beta the divider ratio (0.875 at 0.8 V, 0.778 at 0.9 V). Cc = 10 pF and Rz = 50 kOhm form the Miller path; the feed-forward cell has Cf = 2 pF, Rf = 80 kOhm, a pair of gm_f each and a 1:3 mirror, so that it drives g_ff = 1.5 gm_f into its output node, which reaches GATE through Ck = 10 pF.
 
+Band plan
+---------
+
+Each mode must hold 45 deg (aim 55) at 0, 1 and 10 mA and both settings over every capacitor that the count can place in it at any corner or seed. The count map gives these counts on the E6 steps (nominal at the three corners, 20 seeds at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - 1 to 4.7 nF
+     - 6.8 nF
+     - 10 nF
+     - 15 nF
+     - 22 nF
+     - 33 nF
+     - 47 nF
+     - 68 nF
+     - 100 nF
+     - 150 nF
+     - 220 nF
+     - 330 nF
+   * - Count
+     - 2
+     - 3
+     - 3 to 4
+     - 4 to 5
+     - 5 to 6
+     - 7 to 9
+     - 10 to 11
+     - 14 to 16
+     - 20 to 22
+     - 30 to 33
+     - 43 to 47
+     - 55 (saturated)
+
+One count spans about 5 nF, so T1 sets where Miller hands over to feed-forward and both modes must hold on the capacitor at the handover. The plan aims at T1 = 5 and T2 = 55: Miller from 1 to 15 nF, feed-forward from 15 nF to 4.7 uF (a short reset only shortens a count, so feed-forward must also hold above its band), and none from 330 nF to 4.7 uF. T1 = 4 moves the handover to 10 nF and T1 = 6 to 22 nF, so the thresholds are set from the band table once the edges are measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 30 20 22
+
+   * - Edge
+     - Binding case
+     - What sets it
+     - Today (poles and sweeps)
+     - Change
+   * - Miller, top, 15 nF
+     - 0 mA, ff_hot
+     - Crossover near beta Gm / (2 pi Cc) must stay under the output pole gm_p / (2 pi Co), so the edge scales as gm_p,min Cc / (beta Gm). The zero 1 / (2 pi Rz Cc) stays near 320 kHz.
+     - gm_p,min 1.53 mS, Gm 14.8 uS (1.5 times tt's, from the off tails' leakage), Cc 10 pF: edge 2.2 to 3.3 nF
+     - Cc 40 pF, the low level's Gm back under 10 uS at ff_hot by drain switches on the off tails and lower again by degeneration at the same current: about 8 times, to about 20 nF
+   * - Miller, 1 nF
+     - 1 and 10 mA, extracted
+     - Above the zero the loop flattens at beta Gm Rz gm_p / (s Co). That second crossover must stay under the pole of Rz and the gate node, so beta Gm Rz stays well under 1
+     - Rz 50 kOhm: beta Gm Rz 0.42 at tt; 1 nF reads 49.6 deg at tt
+     - Rz 12.5 kOhm (Rz Cc unchanged), beta Gm Rz under 0.1; transmission gate under 10% of Rz at ss_cold
+   * - Feed-forward, bottom, 15 nF
+     - 10 mA
+     - With gm_p near 80 mS the crossover lies near 2 MHz, above 1 / (2 pi Rf Cf). A lag-lead Rl, Cl from GATE to VIN makes the gate node resistive (Rl) between 1 / (2 pi Rl Cl) and 1 / (2 pi Rl Cg), which holds the phase there
+     - No listed lag-lead; the cell reaches GATE through Ck = 10 pF into a low-ohmic node (12.4 pF effective): edge 33 to 68 nF
+     - Lag-lead of rppd Rl and cap_cmim Cl to VIN switched in only in feed-forward mode, the cell's current into GATE whole, EA tail that follows the load
+   * - Feed-forward, top, 4.7 uF
+     - 1 mA
+     - Crossover between the gate pole and the lead zero (1 + g_ff / (beta Gm)) Rf Cf; the lag-lead's low-frequency pole 1 / (2 pi Re Cl) must stay below the output's crossover
+     - 38 to 44 deg from 330 nF to 4.7 uF
+     - Same lag-lead; g_ff from gm/I at a tail of at most 18 uA
+   * - None, bottom, 330 nF
+     - 10 mA, ss_cold
+     - Gate pole 1 / (2 pi Re Cg) above the crossover beta A gm_p / (2 pi Co), so the edge scales as beta Gm Re^2 Cg gm_p
+     - Cg 1.31 pF, Re 0.08 MOhm: edge about 330 to 470 nF at ss_cold
+     - Tail that takes at most 1% of the pass current from a replica of the pass array (Re falls with the load), disabled cell at most 0.1 pF on GATE, Miller path opened at its GATE end
+
+A small-signal model of the feed-forward loop (gate admittance 1/Re + s Cg + 1/(Rl + 1/(s Cl)), injected current (beta Gm + g_ff s Rf Cf / (1 + s Rf Cf)) v_out, output admittance 1/Ro + s Co with 10 mOhm ESR), fed with the tt values of ``doc/results/poles.csv`` and Cg = 1.2 pF, chose the starting values. Without a lag-lead it gives 12 deg at 22 nF and 10 mA. With Rl = 100 kOhm and Cl = 10 pF it gives 25 deg there, and with Rl = 15 to 20 kOhm, Cl = 20 to 40 pF, g_ff = 300 to 600 uS and Rf Cf = 0.5 to 1.6 us it holds 52 to 60 deg at 0, 1 and 10 mA from 15 nF to 4.7 uF. The model leaves out the pass device's gate-drain capacitance and the cell's own poles, so the sweeps decide.
+
 Where the bands end
 -------------------
 
