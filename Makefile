@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 export TMPDIR := /tmp
 
-.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings poles clean
+.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings poles load-steps clean
 
 all: logic layout
 
@@ -49,6 +49,11 @@ bands:
 # loop parameters at each mode and load, for the notes on the band edges, recorded
 poles: logic
 	$(PYTHON) scripts/poles.py --out doc/results/poles.csv -j 1
+
+# load steps in each mode at the smallest and largest capacitor it takes, at three corners, recorded
+load-steps: all
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/load_steps.py --out doc/results/load_steps.csv -j 3
 
 # block benches at the crossings of the specification's ranges, recorded
 crossings: all

@@ -8,13 +8,15 @@ startup: start of the whole regulator, logic co-simulated at gate level
 .include circuits/ldo_core.spice
 .include circuits/ldo_top.spice
 .include benches/lib/sources.spice
+.include build/logic/mode_bounds.spice
 
 * start-up case
 * 0 is the cold start of the specification's rows. The others run from `make startup-cases`:
-* 1 warm restart from a charged output, 2 a 1 us reset pulse at tpulse, 3 VIN ramping from 0 V in
+* 1 warm restart from a charged output (from vwarm if it is set, else from the set level), 2 a 1 us reset pulse at tpulse, 3 VIN ramping from 0 V in
 * 10 us with RST_N low, 4 the domain in reset as 9 kOhm.
-.param scase=0 tpulse=1 twin=54u tdecide=28u
-.param vstart = {scase == 1 ? 0.8 + 0.1*vsel : 0}
+.param scase=0 tpulse=1 twin=54u tdecide=28u vwarm=0
+.param vwarm_run = {vwarm}
+.param vstart = {scase == 1 ? (vwarm_run > 0 ? vwarm_run : 0.8 + 0.1*vsel) : 0}
 .param trel = {scase == 3 ? 12u : 2u}
 .param tlast = {scase == 2 ? tpulse + 1u : trel}
 .param vin0 = {scase == 3 ? 0 : vdd}
@@ -62,14 +64,14 @@ iload vout 0 pwl(0 0 {twin + 3.5u} 0 {twin + 4.5u} 10m)
 .ic v(vout)={vstart}
 
 * run length and expectations
-* The count map puts T1 = 6 between 15 and 22 nF and T2 = 55 between 220 and 330 nF.
+* The mode that the thresholds in the RTL give each capacitor comes from build/logic/mode_bounds.spice.
 * Name tdecide in braces on its own, because signoff checks that every parameter it sets appears so.
 .param tdecide_run = {tdecide}
-.param tstop_run = {cout > 270n ? tdecide_run : twin + 6u}
-.csparam large = {cout > 270n ? 1 : 0}
+.param tstop_run = {latched_mode(cout) == 0 ? tdecide_run : twin + 6u}
+.csparam large = {latched_mode(cout) == 0 ? 1 : 0}
 .csparam tstop = {tstop_run}
 .csparam vset = {0.8 + 0.1*vsel}
-.csparam expected = {cout < 18n ? 1 : (cout < 270n ? 2 : 0)}
+.csparam expected = {latched_mode(cout)}
 .csparam vhalf = {vdd/2}
 .csparam tlast = {tlast}
 .csparam twin = {twin}

@@ -11,6 +11,7 @@ stb: loop gain broken at the pass gate, in the mode that start-up picks for the 
 .include circuits/ldo_bias.spice
 .include benches/lib/run_mode.spice
 .include benches/lib/sources.spice
+.include build/logic/mode_bounds.spice
 
 * supply, bias and reference
 vsup vsrc 0 {vdd}
@@ -22,7 +23,7 @@ vvsel vsel_s 0 {vdd*vsel}
 xv1 vsel_b vsel_s vin 0 sg13g2_inv_1
 xv2 vsel vsel_b vin 0 sg13g2_inv_1
 xmode vin 0 cmp_en dis sense_en loop_en boost hi miller_en ff_en miller_clr miller_short minp_hi ss_done
-+ bench_run_mode mode={sweep_mode >= 0 ? sweep_mode : (cout < 18n ? 1 : (cout < 270n ? 2 : 0))} level={vdd}
++ bench_run_mode mode={sweep_mode >= 0 ? sweep_mode : latched_mode(cout)} level={vdd}
 
 * A sweep forces the mode here, and the locked rows leave it to the capacitor.
 .param sweep_mode=-1

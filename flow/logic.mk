@@ -9,7 +9,11 @@ NGSPICE_LIB := $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 
 .PHONY: logic logic-test logic-bench logic-reset logic-netlist-test logic-rows
 
-logic: $(LOGIC_BUILD)/ldo_ctrl.spice $(LOGIC_BUILD)/ldo_ctrl_cosim.vvp $(LOGIC_BUILD)/libvvp.so
+logic: $(LOGIC_BUILD)/ldo_ctrl.spice $(LOGIC_BUILD)/ldo_ctrl_cosim.vvp $(LOGIC_BUILD)/libvvp.so $(LOGIC_BUILD)/mode_bounds.spice
+
+# Mode boundaries in capacitance for the benches, from the thresholds in the RTL
+$(LOGIC_BUILD)/mode_bounds.spice: rtl/ldo_ctrl.sv scripts/mode_bounds.py
+	$(LOGIC_PYTHON) scripts/mode_bounds.py --rtl rtl/ldo_ctrl.sv --out $@
 
 $(LOGIC_BUILD)/ldo_ctrl.json $(LOGIC_BUILD)/ldo_ctrl.v: rtl/ldo_ctrl.sv flow/synth.tcl
 	@mkdir -p $(LOGIC_BUILD)

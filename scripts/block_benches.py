@@ -3,10 +3,10 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
+import signoff_runs
 import sim_lines
 
 # Block benches of their own, and those that signoff/ldo.toml already runs
@@ -28,18 +28,15 @@ CROSSINGS = {
 
 def config_file(folder, crossings=False):
     """A configuration that adds the block benches, and the crossing corners if asked, to the sign-off one."""
-    text = 'include = "signoff/ldo.toml"\n'
-    for bench in OWN_BENCHES:
-        text += f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\nminutes = 10\n'
+    text = ""
     if crossings:
         for name, corner in CROSSINGS.items():
             passives = corner["passives"]
             text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{corner["process"]}"\nvdd = {corner["vdd"]}\n'
                      f'temp = {corner["temp"]}\nres = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\n'
                      'params = {vref = 0.7, ibias = 10e-6, fclk = 4e6}\n')
-    path = folder / "blocks.toml"
-    path.write_text(text)
-    return path
+    return signoff_runs.config_file(folder / "blocks.toml", [(bench, f"benches/{bench}.sp", 10) for bench in OWN_BENCHES],
+                                    text)
 
 
 def collect(stdout):
@@ -79,8 +76,7 @@ def main():
     rows = []
     logs = []
     for corner in corners:
-        done = subprocess.run(["signoff", "sim", str(config), *BENCHES, "--corner", corner, "-j", str(args.jobs),
-                               "--out", str(folder / f"run_{corner}")], capture_output=True, text=True)
+        done = signoff_runs.simulate(config, BENCHES, corner, folder / f"run_{corner}", jobs=args.jobs)
         rows += collect(done.stdout)
         logs.append(done)
         print(f"block_benches: {corner} done", flush=True)

@@ -4,11 +4,11 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import signoff_runs
 import sim_lines
 
 BENCH = "sense_count"
@@ -110,9 +110,7 @@ def log_figures(text):
 
 def config_file(folder):
     """A configuration that adds the sense count bench to the sign-off one."""
-    path = folder / "count_map.toml"
-    path.write_text(f'include = "signoff/ldo.toml"\n\n[[bench]]\nname = "{BENCH}"\ndeck = "{DECK}"\nminutes = 30\n')
-    return path
+    return signoff_runs.config_file(folder / "count_map.toml", [(BENCH, DECK, 30)])
 
 
 def nominal_rows(stdout, corner, couts, t1, t2):
@@ -170,12 +168,9 @@ def run_task(config, task, t1, t2, jobs=1):
     corner, couts, sampled = task
     name = f"{corner}_{couts[0]}_seeds" if sampled else f"{corner}_nominal_{'_'.join(couts)}"
     folder = FOLDER / name
-    command = ["signoff", "sim", str(config), BENCH, "--corner", corner, "-j", str(jobs), "--out", str(folder),
-               "--at", "cout=" + ",".join(couts), "--at", "vsel=1", "--at", f"t2={t2}"]
-    if sampled:
-        command += ["--samples", str(SAMPLES)]
     print(f"count_map: {corner} {','.join(couts)}{f' with {SAMPLES} seeds' if sampled else ''}", flush=True)
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = signoff_runs.simulate(config, BENCH, corner, folder, jobs=jobs, at={"cout": couts, "vsel": "1", "t2": str(t2)},
+                                 samples=SAMPLES if sampled else None)
     if sampled:
         rows = sampled_rows(done.stdout, folder, corner, couts[0], t1, t2)
     else:

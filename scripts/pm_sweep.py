@@ -3,10 +3,10 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
+import signoff_runs
 import sim_lines
 from count_map import expected_mode, thresholds
 from sim_lines import spice_number
@@ -25,11 +25,9 @@ def parse_line(line):
 
 def sweep(config, corner, mode, jobs, folder):
     """Run the stability bench at one corner over every capacitor, load and setting in one forced mode."""
-    command = ["signoff", "sim", config, "stb", "--corner", corner, "-j", str(jobs), "--out", str(folder),
-               "--at", "cout=" + ",".join(CAPACITORS), "--at", "iload=" + ",".join(LOADS),
-               "--at", "vsel=" + ",".join(SETTINGS), "--at", f"sweep_mode={mode}"]
     print(f"pm_sweep: {corner}, mode {mode} ({MODES[mode]}), {len(CAPACITORS) * len(LOADS) * len(SETTINGS)} runs", flush=True)
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = signoff_runs.simulate(config, "stb", corner, folder, jobs=jobs,
+                                 at={"cout": CAPACITORS, "iload": LOADS, "vsel": SETTINGS, "sweep_mode": str(mode)})
     rows = []
     for line in done.stdout.splitlines():
         parsed = parse_line(line)

@@ -3,10 +3,10 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
+import signoff_runs
 import sim_lines
 
 BENCH = "poles"
@@ -22,13 +22,12 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    config = FOLDER / "poles.toml"
-    config.write_text(f'include = "signoff/ldo.toml"\n\n[[bench]]\nname = "{BENCH}"\ndeck = "benches/poles.sp"\nminutes = 2\n')
+    config = signoff_runs.config_file(FOLDER / "poles.toml", [(BENCH, "benches/poles.sp", 2)])
+    print(f"poles: {', '.join(CORNERS)}, 3 modes, 3 loads, both settings", flush=True)
+
     # device probes need the schematic
-    command = ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", ",".join(CORNERS), "-j", str(args.jobs),
-               "--out", str(FOLDER / "run"), "--at", "sweep_mode=0,1,2", "--at", "iload=0,1m,10m", "--at", "vsel=0,1"]
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = signoff_runs.simulate(config, BENCH, CORNERS, FOLDER / "run", jobs=args.jobs, schematic=True,
+                                 at={"sweep_mode": "0,1,2", "iload": "0,1m,10m", "vsel": "0,1"})
     rows = []
     for line in done.stdout.splitlines():
         parsed = sim_lines.parse_line(line, BENCH)

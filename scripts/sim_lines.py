@@ -1,16 +1,20 @@
 """Result lines of `signoff sim`"""
 
 import re
+from decimal import Decimal
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}
 
 
 def spice_number(text):
-    """The value of a number written with an optional SPICE suffix (2.2u, 10m, 1e-09)."""
+    """The value of a number written with an optional SPICE suffix (2.2u, 10m, 1e-09).
+
+    The suffix scales in decimal, so that 4.7u reads as 4.7e-06 and not as 4.7 times 1e-06.
+    """
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
     if not match:
         raise ValueError(f"not a number: {text!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    return float(Decimal(match[1]).scaleb(SUFFIXES.get(match[2], 0)))
 
 
 def parse_line(line, bench):

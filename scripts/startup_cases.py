@@ -3,50 +3,55 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import mode_bounds
+import signoff_runs
 import sim_lines
-from count_map import thresholds
 
 BENCH = "startup_long"
+RTL = Path("rtl/ldo_ctrl.sv")
 
-# name, corner, case, capacitor, parameters, expected mode, what it shows
-CASES = [
-    ("warm_100n", "tt", 1, "100n", {"twin": "470u"}, 2, "warm restart from 0.9 V"),
-    ("warm_4u7", "tt", 1, "4.7u", {"tdecide": "2.7m"}, 0, "warm restart from 0.9 V"),
-    ("pulse_sense_100n", "tt", 2, "100n", {"tpulse": "7u", "twin": "60u"}, 2, "1 us reset pulse in SENSE"),
-    ("pulse_end_600n", "tt", 2, "600n", {"tpulse": "16.75u", "tdecide": "50u"}, 0, "1 us reset pulse at the end of SENSE"),
-    ("pulse_end_1u", "tt", 2, "1u", {"tpulse": "16.75u", "tdecide": "50u"}, 0, "1 us reset pulse at the end of SENSE"),
-    ("vin_ramp_1n", "tt", 3, "1n", {"twin": "60u"}, 1, "VIN ramping from 0 V with RST_N low"),
-    ("vin_ramp_1n_ff", "ff_hot", 3, "1n", {"twin": "60u"}, 1, "VIN ramping from 0 V with RST_N low"),
-    ("reset_load_1n", "tt", 4, "1n", {}, 1, "9 kOhm domain load in reset"),
-    ("reset_load_1n_ff", "ff_hot", 4, "1n", {}, 1, "9 kOhm domain load in reset"),
-    ("reset_load_100n_ff", "ff_hot", 4, "100n", {}, 2, "9 kOhm domain load in reset"),
-]
+# Reset release and the start of the pulse at the end of SENSE, 1.5 us before a saturating SENSE ends
+RELEASE_S = 2e-6
+PULSE_LEAD_S = 1.5e-6
+
+
+def cases(values):
+    """Every case as (name, corner, case, capacitor, parameters, expected mode, what it shows)."""
+    end = mode_bounds.sense_end(values["T2"], values["ARM_CYCLES"], RELEASE_S) - PULSE_LEAD_S
+    tpulse = f"{round(end * 1e9)}n"
+
+    def mode(cout):
+        return mode_bounds.mode_for(sim_lines.spice_number(cout), values)
+
+    return [
+        ("warm_100n", "tt", 1, "100n", {"twin": "470u"}, mode("100n"), "warm restart from 0.9 V"),
+        ("warm_4u7", "tt", 1, "4.7u", {"tdecide": "2.7m"}, mode("4.7u"), "warm restart from 0.9 V"),
+        ("warm_4u7_short", "tt", 1, "4.7u", {"vwarm": "80m", "tdecide": "480u"}, mode("4.7u"),
+         "warm restart from 80 mV, just above the comparator's 50 mV, so the discharge is short"),
+        ("pulse_sense_100n", "tt", 2, "100n", {"tpulse": "7u", "twin": "60u"}, mode("100n"), "1 us reset pulse in SENSE"),
+        ("pulse_end_600n", "tt", 2, "600n", {"tpulse": tpulse, "tdecide": "50u"}, mode("600n"), "1 us reset pulse at the end of SENSE"),
+        ("pulse_end_1u", "tt", 2, "1u", {"tpulse": tpulse, "tdecide": "50u"}, mode("1u"), "1 us reset pulse at the end of SENSE"),
+        ("vin_ramp_1n", "tt", 3, "1n", {"twin": "60u"}, mode("1n"), "VIN ramping from 0 V with RST_N low"),
+        ("vin_ramp_1n_ff", "ff_hot", 3, "1n", {"twin": "60u"}, mode("1n"), "VIN ramping from 0 V with RST_N low"),
+        ("reset_load_1n", "tt", 4, "1n", {}, mode("1n"), "9 kOhm domain load in reset"),
+        ("reset_load_1n_ff", "ff_hot", 4, "1n", {}, mode("1n"), "9 kOhm domain load in reset"),
+        ("reset_load_100n_ff", "ff_hot", 4, "100n", {}, mode("100n"), "9 kOhm domain load in reset"),
+    ]
+
 
 FIGURES = ["mode", "mode_ok", "decision_us", "vout_sense_mv", "settle_us", "overshoot_mv", "ready_us", "ready_error_pct"]
-
-
-def config_file(folder):
-    """A configuration that adds the long start-up bench to the sign-off one."""
-    path = folder / "cases.toml"
-    path.write_text('include = "signoff/ldo.toml"\n\n[[bench]]\nname = "startup_long"\n'
-                    'deck = "benches/startup.sp"\nminutes = 240\n')
-    return path
 
 
 def run_case(config, case, folder):
     """Run one case and return its row, with the message in place of figures if it gave none."""
     name, corner, number, cout, parameters, expected, about = case
-    command = ["signoff", "sim", str(config), BENCH, "--corner", corner, "-j", "1", "--out", str(folder / name),
-               "--at", f"scase={number}", "--at", f"cout={cout}", "--at", "vsel=1"]
-    for key, value in parameters.items():
-        command += ["--at", f"{key}={value}"]
     print(f"startup_cases: {name} at {corner} ({about}, {cout})", flush=True)
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = signoff_runs.simulate(config, BENCH, corner, folder / name,
+                                 at={"scase": str(number), "cout": cout, "vsel": "1", **parameters})
     row = {"case": name, "corner": corner, "cout": cout, "about": about, "expected_mode": expected}
     for line in done.stdout.splitlines():
         if not line.startswith(f"{BENCH} {corner}"):
@@ -74,27 +79,28 @@ def main():
     parser.add_argument("--only", help="comma-separated case names")
     args = parser.parse_args()
 
-    cases = CASES
+    print(f"startup_cases: reading T1, T2 and ARM_CYCLES from {RTL}", flush=True)
+    values = mode_bounds.parameters(RTL.read_text())
+    every_case = cases(values)
+    chosen = every_case
     if args.only:
         wanted = set(args.only.split(","))
-        cases = [case for case in CASES if case[0] in wanted]
-        if len(cases) != len(wanted):
+        chosen = [case for case in every_case if case[0] in wanted]
+        if len(chosen) != len(wanted):
             raise SystemExit(f"startup_cases: unknown case in {args.only}")
     folder = Path("build/startup_cases")
-    folder.mkdir(parents=True, exist_ok=True)
-    config = config_file(folder)
+    config = signoff_runs.config_file(folder / "cases.toml", [(BENCH, "benches/startup.sp", 240)])
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        rows = list(pool.map(lambda case: run_case(config, case, folder), cases))
-    t1, t2 = thresholds(Path("rtl/ldo_ctrl.sv").read_text())
+        rows = list(pool.map(lambda case: run_case(config, case, folder), chosen))
     for row in rows:
-        row["thresholds"] = f"{t1}/{t2}"
+        row["thresholds"] = f"{values['T1']}/{values['T2']}"
 
     # keep the recorded rows of the cases not run now
     if args.only and Path(args.out).exists():
         with open(args.out) as handle:
             recorded = {row["case"]: row for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
         recorded.update({row["case"]: row for row in rows})
-        rows = [recorded[case[0]] for case in CASES if case[0] in recorded]
+        rows = [recorded[case[0]] for case in every_case if case[0] in recorded]
 
     # write the recorded table
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
