@@ -1,39 +1,47 @@
-Miller path switch resistance at VOUT 0.8 and 0.9 V
+Miller path switch resistance over the GATE levels of Miller mode
 
-* supplies and controls: path closed, Cc shorted so that a DC current runs through Rz and the gate
+* supplies and controls: path closed, Cc shorted so that a DC current runs through the gate and Rz
 vvin vin 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
 vclr clr 0 0
 vsht sht 0 {vdd}
 vshtb shtb 0 0
-vout vout 0 0.8
+vlevel vout 0 0.6
 vgate gate vout 10m
 
 xdut vin 0 gate vout en enb clr sht shtb ldo_miller
+
+* GATE runs from about 0.38 V (ss_cold, 10 mA) to 0.17 V under VIN (ff_hot, no load) in Miller mode.
+.csparam level_top={vdd - 0.15}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 
-* operating points at both settings
-op
-let rsw_a = (v(xdut.mid) - v(vout))/(-i(vgate))
-let rz = (v(xdut.inner) - v(xdut.mid))/(-i(vgate))
-set rsw_08 = "$&rsw_a"
-set rz_ohm = "$&rz"
-alter vout dc=0.9
-op
-let rsw_b = (v(xdut.mid) - v(vout))/(-i(vgate))
-set rsw_09 = "$&rsw_b"
+* sweep the level of the whole path
+dc vlevel 0.35 $&level_top 0.01
+let current = -i(vgate)
+let switch = (v(gate) - v(xdut.mid))/current
+let rz = (v(xdut.mid) - v(xdut.top))/current
+let share = switch/rz
+let worst = vecmax(share)
+let worst_index = 0
+let index = 0
+while index < length(share)
+  if share[index] = worst
+    let worst_index = index
+  end
+  let index = index + 1
+end
 
-* figures
-let switch_ohm = max($rsw_08, $rsw_09)
-let rz_ohm = $rz_ohm
-let switch_share_pct = 100*switch_ohm/rz_ohm
+* figures at the worst level
+let switch_ohm = switch[worst_index]
+let rz_ohm = rz[worst_index]
+let switch_level_v = v(vout)[worst_index]
+let switch_share_pct = 100*worst
 echo "switch_ohm = $&switch_ohm"
-echo "switch_08_ohm = $rsw_08"
-echo "switch_09_ohm = $rsw_09"
+echo "switch_level_v = $&switch_level_v"
 echo "rz_ohm = $&rz_ohm"
 echo "switch_share_pct = $&switch_share_pct"
 .endc

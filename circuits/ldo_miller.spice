@@ -2,21 +2,39 @@
 * Junction areas are left at 0 so that the kit's MOS subcircuits compute them from w and ng.
 .subckt ldo_miller VIN VSS GATE VOUT EN ENB CLR SHT SHTB
 
-* Cc 10 pF in two plates, top plate on GATE
-xcc1 GATE inner cap_cmim w=57.7u l=57.7u
-xcc2 GATE inner cap_cmim w=57.7u l=57.7u
+* transmission gate at the GATE end
+* Opened here in the other modes, so GATE sees only this gate's junctions and none of Cc.
+* GATE sits at 0.38 to 0.68 V at ss_cold, where both devices are near threshold: 40u/80u keeps
+* the gate under 10% of Rz over that range.
+xtn GATE EN mid VSS sg13_lv_nmos w=40u l=0.13u ng=20
+xtp GATE ENB mid VIN sg13_lv_pmos w=80u l=0.13u ng=40
 
-* Rz 50 kOhm
-xrz inner mid VSS rppd w=1u l=190u
+* Rz 10 kOhm
+* Scaled down with Cc so that beta Gm Rz stays near 0.1 and the loop does not cross again above the zero.
+xrz mid top VSS rppd w=1u l=38u
 
-* transmission gate at the VOUT end, where VOUT 0.8 to 0.9 V leaves the PMOS well on
-xtn mid EN VOUT VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xtp mid ENB VOUT VIN sg13_lv_pmos w=4u l=0.13u ng=1
+* Cc 60 pF in twelve plates, bottom plates on VOUT
+* The top edge of Miller mode scales with Cc / (beta Gm), so Cc is six times its first value.
+xcc1  top VOUT cap_cmim w=57.7u l=57.7u
+xcc2  top VOUT cap_cmim w=57.7u l=57.7u
+xcc3  top VOUT cap_cmim w=57.7u l=57.7u
+xcc4  top VOUT cap_cmim w=57.7u l=57.7u
+xcc5  top VOUT cap_cmim w=57.7u l=57.7u
+xcc6  top VOUT cap_cmim w=57.7u l=57.7u
+xcc7  top VOUT cap_cmim w=57.7u l=57.7u
+xcc8  top VOUT cap_cmim w=57.7u l=57.7u
+xcc9  top VOUT cap_cmim w=57.7u l=57.7u
+xcc10 top VOUT cap_cmim w=57.7u l=57.7u
+xcc11 top VOUT cap_cmim w=57.7u l=57.7u
+xcc12 top VOUT cap_cmim w=57.7u l=57.7u
 
-* clear the inner node to VSS before the mode is latched
-xclr inner CLR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* clear the top plate to VIN before the mode is latched
+* GATE rests at VIN until the loop starts, so closing the gate onto a plate held there leaves GATE where it is.
+xcin clrb CLR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcip clrb CLR VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
+xclr top clrb VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 
-* short Cc in the other modes so that only its strays load GATE
-xshn inner SHT GATE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xshp inner SHTB GATE VIN sg13_lv_pmos w=2u l=0.13u ng=1
+* short Cc in the other modes
+xshn top SHT VOUT VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xshp top SHTB VOUT VIN sg13_lv_pmos w=2u l=0.13u ng=1
 .ends ldo_miller
