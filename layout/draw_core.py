@@ -40,10 +40,12 @@ PLAN = {
         ("caps", [("single", ["xcf1", "xcsrv1", "xcsrv2", "xckick", "xck1", "xck2"])]),
     ],
     "ldo_miller": [
-        ("switches_n", [("single", ["xtn", "xclr", "xshn"])]),
-        ("switches_p", [("single", ["xtp", "xshp"])]),
+        ("switches_n", [("single", ["xtn", "xcin", "xshn"])]),
+        ("switches_p", [("single", ["xtp", "xcip", "xclr", "xshp"])]),
         ("rz", [("single", ["xrz"])]),
-        ("caps", [("single", ["xcc1", "xcc2"])]),
+        ("caps_lower", [("single", ["xcc1", "xcc2", "xcc3", "xcc4"])]),
+        ("caps_middle", [("single", ["xcc5", "xcc6", "xcc7", "xcc8"])]),
+        ("caps_upper", [("single", ["xcc9", "xcc10", "xcc11", "xcc12"])]),
     ],
 }
 
