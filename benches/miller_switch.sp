@@ -1,6 +1,7 @@
 Miller path switch resistance over the GATE levels of Miller mode
 
-* supplies and controls: path closed, Cc shorted so that a DC current runs through the gate and Rz
+* supplies and controls
+* The path is closed and Cc shorted, so a DC current runs through the gate and Rz.
 vvin vin 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0

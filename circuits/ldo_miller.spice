@@ -4,8 +4,8 @@
 
 * transmission gate at the GATE end
 * Opened here in the other modes, so GATE sees only this gate's junctions and none of Cc.
-* GATE sits at 0.38 to 0.68 V at ss_cold, where both devices are near threshold: 40u/80u keeps
-* the gate under 10% of Rz over that range.
+* At ss_cold GATE sits at 0.38 to 0.68 V, where both devices are near threshold, so they are
+* 40u/80u to stay under 10% of Rz.
 xtn GATE EN mid VSS sg13_lv_nmos w=40u l=0.13u ng=20
 xtp GATE ENB mid VIN sg13_lv_pmos w=80u l=0.13u ng=40
 
@@ -14,7 +14,7 @@ xtp GATE ENB mid VIN sg13_lv_pmos w=80u l=0.13u ng=40
 xrz mid top VSS rppd w=1u l=38u
 
 * Cc 60 pF in twelve plates, bottom plates on VOUT
-* The top edge of Miller mode scales with Cc / (beta Gm), so Cc is six times its first value.
+* Miller mode's top edge at no load scales with Cc / (beta Gm).
 xcc1  top VOUT cap_cmim w=57.7u l=57.7u
 xcc2  top VOUT cap_cmim w=57.7u l=57.7u
 xcc3  top VOUT cap_cmim w=57.7u l=57.7u
@@ -30,6 +30,7 @@ xcc12 top VOUT cap_cmim w=57.7u l=57.7u
 
 * clear the top plate to VIN before the mode is latched
 * GATE rests at VIN until the loop starts, so closing the gate onto a plate held there leaves GATE where it is.
+* Cc then hangs on VOUT during SENSE and adds 60 pF to the counted capacitor, well under one count.
 xcin clrb CLR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcip clrb CLR VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 xclr top clrb VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
