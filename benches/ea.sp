@@ -27,15 +27,23 @@ xload gate 0 cparasitic c=100f
 * its nets alone: gate on the same net, drain and source made to follow the device's
 * own, and its operating point gives that device's saturation voltage.
 etail tail_r 0 xdut.tail 0 1
+eth th_r 0 xdut.th 0 1
+etr tr_r 0 xdut.tr 0 1
+esl sl_r 0 xdut.sl 0 1
+es1 s1_r 0 xdut.s1 0 1
+es2 s2_r 0 xdut.s2 0 1
 ed1 d1_r 0 xdut.d1 0 1
 ed2 d2_r 0 xdut.d2 0 1
 egate gate_r 0 gate 0 1
 enx nx_r 0 xdut.nx 0 1
 evin vin_r 0 vin 0 1
-xrth tail_r xdut.ghi 0 0 sg13_lv_nmos w=20u l=2u ng=20
-xrtl tail_r ibn 0 0 sg13_lv_nmos w=1u l=2u ng=1
+xrth th_r xdut.ghi 0 0 sg13_lv_nmos w=20u l=2u ng=20
+xrtr tr_r xdut.rn 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xrtl sl_r ibn 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xrm1 d1_r inp tail_r 0 sg13_lv_nmos w=40u l=1u ng=8
 xrm2 d2_r inn tail_r 0 sg13_lv_nmos w=40u l=1u ng=8
+xrl1 d1_r inp s1_r 0 sg13_lv_nmos w=40u l=1u ng=8
+xrl2 d2_r inn s2_r 0 sg13_lv_nmos w=40u l=1u ng=8
 xrpo0 gate_r xdut.d1 vin_r vin_r sg13_lv_pmos w=18u l=0.18u ng=4
 xrnoc gate_r xdut.nd nx_r 0 sg13_lv_nmos w=80u l=1u ng=8
 
@@ -48,7 +56,8 @@ define margin(vds, vdss) abs(vds) - abs(vdss)
 * high level
 op
 set supply = "$&v(vin)"
-let x = 1000*min(margin(@n.xrth.nsg13_lv_nmos[vds], @n.xrth.nsg13_lv_nmos[vdss]), margin(@n.xrtl.nsg13_lv_nmos[vds], @n.xrtl.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrth.nsg13_lv_nmos[vds], @n.xrth.nsg13_lv_nmos[vdss]), margin(@n.xrtr.nsg13_lv_nmos[vds], @n.xrtr.nsg13_lv_nmos[vdss]))
+let x = min(x, 1000*margin(@n.xrtl.nsg13_lv_nmos[vds], @n.xrtl.nsg13_lv_nmos[vdss]))
 set tail_hi = "$&x"
 let x = 1000*min(margin(@n.xrm1.nsg13_lv_nmos[vds], @n.xrm1.nsg13_lv_nmos[vdss]), margin(@n.xrm2.nsg13_lv_nmos[vds], @n.xrm2.nsg13_lv_nmos[vdss]))
 set pair_hi = "$&x"
@@ -82,7 +91,7 @@ alter vhib dc=$supply
 op
 let x = 1000*margin(@n.xrtl.nsg13_lv_nmos[vds], @n.xrtl.nsg13_lv_nmos[vdss])
 set tail_lo = "$&x"
-let x = 1000*min(margin(@n.xrm1.nsg13_lv_nmos[vds], @n.xrm1.nsg13_lv_nmos[vdss]), margin(@n.xrm2.nsg13_lv_nmos[vds], @n.xrm2.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrl1.nsg13_lv_nmos[vds], @n.xrl1.nsg13_lv_nmos[vdss]), margin(@n.xrl2.nsg13_lv_nmos[vds], @n.xrl2.nsg13_lv_nmos[vdss]))
 set pair_lo = "$&x"
 let x = 1000*min(margin(@n.xrpo0.nsg13_lv_pmos[vds], @n.xrpo0.nsg13_lv_pmos[vdss]), margin(@n.xrnoc.nsg13_lv_nmos[vds], @n.xrnoc.nsg13_lv_nmos[vdss]))
 set load_lo = "$&x"

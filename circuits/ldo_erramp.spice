@@ -6,18 +6,52 @@
 xmb IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
 xmbdis IBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* tails: low 0.5 uA always, high 10 uA with HI, boost 8 uA with BST
-xmtl tail IBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-xmth tail ghi VSS VSS sg13_lv_nmos w=20u l=2u ng=20
-xmtb tail gbst VSS VSS sg13_lv_nmos w=16u l=2u ng=16
+* tails: high 10 uA with HI, boost 8 uA with BST
+xmth th ghi VSS VSS sg13_lv_nmos w=20u l=2u ng=20
+xmtb tb gbst VSS VSS sg13_lv_nmos w=16u l=2u ng=16
 xshi IBN HI ghi VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xchi ghi HIB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsbst IBN BST gbst VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xcbst gbst BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input pair
+* drain switches on the tails
+* Each tail is also cut at its drain because the gate-off leakage of 36 um of tail at
+* 105 C is comparable to the 0.5 uA low level (Gm 14.8 uS at ff_hot against 9.5 uS at tt).
+xdth tail HI th VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xdtb tail BST tb VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* load-tracking tail, none and feed-forward modes
+* The replica is 1/1200 of the pass array on GATE and carries 9 to 10 uA at 10 mA
+* (ss_cold to ff_hot), mirrored 1:1 into the tail. In none mode this costs 55 to 70 uA
+* of supply at 10 mA (under 0.7% of the load) and under 0.3 uA at no load, where GATE
+* sits within a threshold of VIN. At 1.14 V and ss_cold the replica keeps 0.5 V and
+* its tail mirror 0.2 V above saturation.
+* The loop through the replica lowers Re rather than raising it: its gain is -0.3 to -0.4
+* at 10 mA and about -0.1 at 1 mA, read from Re with the replica's gate held and free.
+* It stays off in Miller mode, where a 10 uA tail at 10 mA would lift Gm thirtyfold.
+xrep rd GATE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrsh rd HI rn VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xrsb rd BST rn VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmrd rn rn VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+xmtr tr rn VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+xdrh tail HI tr VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xdrb tail BST tr VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xrph rn HIB rp VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrpb rp BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* input pair, high levels only
 xm1 d1 INP tail VSS sg13_lv_nmos w=40u l=1u ng=8
 xm2 d2 INN tail VSS sg13_lv_nmos w=40u l=1u ng=8
+
+* low-level pair, 0.5 uA always
+* The pair has its own tail and 57 kOhm in each source, which lowers Gm to about 6 uS
+* at the same current. More degeneration pushed the output error at ff_hot in Miller
+* mode past 4%, because the mirrors' offset current is referred through Gm.
+xml1 d1 INP s1 VSS sg13_lv_nmos w=40u l=1u ng=8
+xml2 d2 INN s2 VSS sg13_lv_nmos w=40u l=1u ng=8
+xrs1 s1 sl VSS rppd w=1u l=220u
+xrs2 s2 sl VSS rppd w=1u l=220u
+xmtl sl IBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
 * source-side mirror, short and wide: saturated to 0.1 V below VIN, and its
 * output conductance sets Re so that GATE follows VIN
@@ -49,8 +83,11 @@ xnoc GATE nd nx VSS sg13_lv_nmos w=80u l=1u ng=8
 xno nx nd VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 
 * PMOS cascode gate bias, 1 uA
+* The 100 kOhm drops the cascode gate so that the sink mirror stays saturated when
+* the load-tracking tail raises its current (0.09 V to spare at 10 mA, ss_cold).
 xmcb vcp IBN VSS VSS sg13_lv_nmos w=2u l=2u ng=2
-xpcb vcp vcp VIN VIN sg13_lv_pmos w=1u l=2u ng=1
+xpcb vcpd vcpd VIN VIN sg13_lv_pmos w=1u l=2u ng=1
+xrcb vcpd vcp VSS rppd w=0.5u l=192u
 
 * ratio switch: three more output units with HI, else their gates at VIN
 xs1 d1 HIB g1 VIN sg13_lv_pmos w=1u l=0.13u ng=1
