@@ -18,14 +18,19 @@ BLOCKS = ("ldo_erramp", "ldo_ffgm", "ldo_miller")
 PLAN = {
     "ldo_erramp": [
         ("bias", [("single", ["xmb", "xmcb", "xmtl", "xmbdis", "xshi", "xchi", "xsbst", "xcbst", "xndoff"])]),
+        ("tail_switches", [("single", ["xdth", "xdtb", "xdrh", "xdrb", "xrsh", "xrsb", "xrph", "xrpb"])]),
         ("tail", [("inter", ["xmth", "xmtb"])]),
+        ("replica_mirror", [("inter", ["xmrd", "xmtr"])]),
+        ("low_pair", [("cc", ["xml1", "xml2"])]),
         ("pair", [("cc", ["xm1", "xm2"])]),
+        ("resistors", [("single", ["xrs1", "xrs2", "xrcb"])]),
         ("sink_lower", [("inter", ["xnd", "xno"])]),
         ("sink_upper", [("inter", ["xndc", "xnoc"])]),
         ("source_mirror", [("inter", ["xpd1", "xpo0", "xpo1", "xpo2", "xpo3"])]),
         ("sink_mirror", [("inter", ["xpd2", "xpx0", "xpx1", "xpx2", "xpx3"])]),
         ("sink_cascode", [("inter", ["xpx0c", "xpx1c", "xpx2c", "xpx3c"])]),
         ("switches", [("single", ["xpcb", "xs1", "xc1", "xs2", "xc2", "xgoff", "xd1off", "xd2off", "xvcpoff"])]),
+        ("replica", [("single", ["xrep"])]),
     ],
     "ldo_ffgm": [
         ("bias", [("single", ["xmb", "xmbdis", "xmr", "xnv1", "xnv2", "xvbdis", "xsrvdis", "xskick"])]),
