@@ -26,7 +26,7 @@ xdtb tail BST tb VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * of supply at 10 mA (under 0.7% of the load) and under 0.3 uA at no load, where GATE
 * sits within a threshold of VIN. At 1.14 V and ss_cold the replica keeps 0.5 V and
 * its tail mirror 0.2 V above saturation.
-* The loop through the replica lowers Re rather than raising it: its gain is -0.3 to -0.4
+* The loop through the replica lowers Re rather than raising it. Its gain is -0.3 to -0.4
 * at 10 mA and about -0.1 at 1 mA, read from Re with the replica's gate held and free.
 * It stays off in Miller mode, where a 10 uA tail at 10 mA would lift Gm thirtyfold.
 xrep rd GATE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
