@@ -2,11 +2,11 @@
 * Junction areas are left at 0 so that the kit's MOS subcircuits compute them from w and ng.
 .subckt ldo_ffgm VIN VSS VOUT GATE IBN EN ENB
 
-* bias diode, 0.5 uA per finger, grounded when disabled
+* bias diode, 0.5 uA per finger
 xmb IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
 xmbdis IBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* pair bias: 2 uA into two stacked diodes, about 0.75 V
+* pair bias, 2 uA into two stacked diodes
 xmr vpb IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
 xpr vpb vpb VIN VIN sg13_lv_pmos w=2u l=1u ng=1
 xpv vb vpb VIN VIN sg13_lv_pmos w=2u l=1u ng=1
@@ -15,42 +15,58 @@ xnv2 vs vs VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xvbdis vb ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xvpbdis vpb EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 
-* input network: Cf 2 pF from VOUT, Rf 80 kOhm to the bias
-xcf1 VOUT in cap_cmim w=36.5u l=36.5u
-xrf in vb VSS rppd w=1u l=305u
+* input network
+* Rf Cf is 0.5 us (4 pF, 125 kOhm), which puts the lead zero near 50 kHz for the
+* 1 mA crossovers at 330 nF and above. A longer time constant cost the 10 mA cases
+* at 10 to 22 nF.
+xcf1 VOUT in cap_cmim w=51.6u l=51.6u
+xrf in vb VSS rppd w=1u l=477u
 
-* tail 16 uA and pair
-xmt tail IBN VSS VSS sg13_lv_nmos w=32u l=2u ng=32
-xm1 d1 in tail VSS sg13_lv_nmos w=40u l=0.5u ng=8
-xm2 VIN vb tail VSS sg13_lv_nmos w=40u l=0.5u ng=8
+* tail and pair
+* The pair runs in weak inversion at 5.5 uA a side. Its area is set by the
+* output error, because its offset times g_ff reaches GATE as DC current.
+xmt tail IBN VSS VSS sg13_lv_nmos w=22u l=2u ng=22
+xm1 d1 in tail VSS sg13_lv_nmos w=320u l=1u ng=32
+xm2 d2 vb tail VSS sg13_lv_nmos w=320u l=1u ng=32
 
-* mirror 1:3 into the output node, gate to VIN when disabled
-xpd1 d1 d1 VIN VIN sg13_lv_pmos w=16u l=0.5u ng=4
-xpo1 out d1 VIN VIN sg13_lv_pmos w=16u l=0.5u ng=4
-xpo2 out d1 VIN VIN sg13_lv_pmos w=16u l=0.5u ng=4
-xpo3 out d1 VIN VIN sg13_lv_pmos w=16u l=0.5u ng=4
+* source mirror, 1:3 into GATE
+xpd1 d1 d1 p1 VIN sg13_lv_pmos w=64u l=0.5u ng=8
+xpd1b p1 d1 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
+xpo out d1 po VIN sg13_lv_pmos w=192u l=0.5u ng=24
+xpob po d1 VIN VIN sg13_lv_pmos w=96u l=0.5u ng=12
+
+* sink mirror, folded, 1:3 out of GATE
+* The diode is 2% wider than a third of the output. The source loses a few
+* percent where GATE comes within 0.14 V of VIN (ff_hot, no load), and the
+* trim splits that error between no load and full load.
+xpd2 d2 d2 p2 VIN sg13_lv_pmos w=64u l=0.5u ng=8
+xpd2b p2 d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
+xpf n2 d2 pf VIN sg13_lv_pmos w=64u l=0.5u ng=8
+xpfb pf d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
+xnd n2 n2 nn VSS sg13_lv_nmos w=32.64u l=1u ng=4
+xndb nn n2 VSS VSS sg13_lv_nmos w=4.08u l=8u ng=1
+xno sn n2 no VSS sg13_lv_nmos w=96u l=1u ng=12
+xnob no n2 VSS VSS sg13_lv_nmos w=12u l=8u ng=3
+
+* disable mirrors
 xd1dis d1 EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
+xd2dis d2 EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
+xn2dis n2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* output sink biased from its own drain through a pseudo-resistor (back-to-back
-* PMOS in their own wells), so the output node keeps a DC level while it acts as a
-* current source over the loop band
-xno out srv VSS VSS sg13_lv_nmos w=48u l=2u ng=8
-xrs1 rs rs out out sg13_lv_pmos w=0.5u l=1u ng=1
-xrs2 rs rs srv srv sg13_lv_pmos w=0.5u l=1u ng=1
-xcsrv1 srv VSS cap_cmim w=57.7u l=57.7u
-xcsrv2 srv VSS cap_cmim w=57.7u l=57.7u
-xsrvdis srv ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* output switches
+* The wide output drains stay off GATE while the cell is disabled, so GATE
+* sees only these two small drains.
+xso out ENB GATE VIN sg13_lv_pmos w=10u l=0.13u ng=2
+xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* start-up kick
-* The pseudo-resistor alone left srv low and the output at VIN for over 20 ms after
-* EN rose (ss_cold, transient of the cell alone). EN is differentiated by 5 pF and
-* 1 MOhm, and the pulse diode-connects the output sink for a few us so that srv
-* starts at its working level.
-xckick EN kick cap_cmim w=57.7u l=57.7u
-xrkick kick VSS VSS rppd w=0.5u l=1920u
-xskick out kick srv VSS sg13_lv_nmos w=2u l=0.13u ng=1
-
-* couple to GATE, top plate on GATE; no DC reaches the pass gate
-xck1 GATE out cap_cmim w=57.7u l=57.7u
-xck2 GATE out cap_cmim w=57.7u l=57.7u
+* lag-lead to VIN
+* Rl 9 kOhm and Cl 30 pF hold GATE resistive from about 15 kHz (Re Cl) to
+* 590 kHz (Rl Cl), where the 10 mA and mid-band crossovers lie. 6 kOhm lost
+* margin at 47 to 100 nF, and 20 pF at 100 to 330 nF (both ff_hot).
+* The switch sits at the resistor's far end. Cl floats while the switch is open,
+* because a pull-up on lc leaked 36 nA into GATE through the open switch at ff_hot.
+xrl GATE ll VSS rppd w=1u l=34u
+xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.13u ng=1
+xcl lc VIN cap_cmim w=141u l=141u
 .ends ldo_ffgm
