@@ -68,5 +68,8 @@ xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xrl GATE ll VSS rppd w=1u l=34u
 xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.13u ng=1
-xcl lc VIN cap_cmim w=141u l=141u
+xcl1 lc VIN cap_cmim w=70.5u l=70.5u
+xcl2 lc VIN cap_cmim w=70.5u l=70.5u
+xcl3 lc VIN cap_cmim w=70.5u l=70.5u
+xcl4 lc VIN cap_cmim w=70.5u l=70.5u
 .ends ldo_ffgm
