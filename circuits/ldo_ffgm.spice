@@ -38,14 +38,16 @@ xpob po d1 VIN VIN sg13_lv_pmos w=96u l=0.5u ng=12
 * sink mirror, folded, 1:3 out of GATE
 * The diode is 2% wider than a third of the output. The source loses a few
 * percent where GATE comes within 0.14 V of VIN (ff_hot, no load), and the
-* trim splits that error between no load and full load.
+* trim splits that error between no load and full load. The upper devices are
+* wide so that the sink's output conductance to VSS stays near 0.3 uS, which
+* keeps GATE following VIN for supply rejection at 10 mA, ss_cold.
 xpd2 d2 d2 p2 VIN sg13_lv_pmos w=64u l=0.5u ng=8
 xpd2b p2 d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
 xpf n2 d2 pf VIN sg13_lv_pmos w=64u l=0.5u ng=8
 xpfb pf d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
-xnd n2 n2 nn VSS sg13_lv_nmos w=32.64u l=1u ng=4
+xnd n2 n2 nn VSS sg13_lv_nmos w=65.28u l=1u ng=8
 xndb nn n2 VSS VSS sg13_lv_nmos w=4.08u l=8u ng=1
-xno sn n2 no VSS sg13_lv_nmos w=96u l=1u ng=12
+xno sn n2 no VSS sg13_lv_nmos w=192u l=1u ng=24
 xnob no n2 VSS VSS sg13_lv_nmos w=12u l=8u ng=3
 
 * disable mirrors
@@ -63,13 +65,16 @@ xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * Rl 9 kOhm and Cl 30 pF hold GATE resistive from about 15 kHz (Re Cl) to
 * 590 kHz (Rl Cl), where the 10 mA and mid-band crossovers lie. 6 kOhm lost
 * margin at 47 to 100 nF, and 20 pF at 100 to 330 nF (both ff_hot).
-* The switch sits at the resistor's far end. Cl floats while the switch is open,
-* because a pull-up on lc leaked 36 nA into GATE through the open switch at ff_hot.
+* The switch sits at the resistor's far end. Cl is held at VIN while the switch
+* is open, because a floating Cl left the none-mode operating point at ss_cold
+* without a solution. The switch is 0.3 um long to keep its leakage from that
+* node into GATE small at ff_hot.
 xrl GATE ll VSS rppd w=1u l=34u
-xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.13u ng=1
+xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.3u ng=1
+xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.3u ng=1
 xcl1 lc VIN cap_cmim w=70.5u l=70.5u
 xcl2 lc VIN cap_cmim w=70.5u l=70.5u
 xcl3 lc VIN cap_cmim w=70.5u l=70.5u
 xcl4 lc VIN cap_cmim w=70.5u l=70.5u
+xlcdis lc EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ldo_ffgm
