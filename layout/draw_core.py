@@ -37,7 +37,7 @@ PLAN = {
         ("source_lower", [("inter", ["xpd1b", "xpob"])]),
         ("fold_lower", [("inter", ["xpd2b", "xpfb"])]),
         ("fold_upper", [("inter", ["xpd2", "xpf"])]),
-        ("bias_p", [("single", ["xpr", "xpv", "xvpbdis", "xd1dis", "xd2dis", "xso", "xslp"])]),
+        ("bias_p", [("single", ["xpr", "xpv", "xvpbdis", "xd1dis", "xd2dis", "xso", "xslp", "xlcdis"])]),
         ("resistors", [("single", ["xrf", "xrl"])]),
         ("caps", [("single", ["xcf1", "xcl1", "xcl2"])]),
         ("caps_upper", [("single", ["xcl3", "xcl4"])]),
