@@ -36,6 +36,11 @@ iprobe 0 gate dc 0 ac 0
 iload vout 0 {iload}
 xcout vout 0 bench_cout cout={cout}
 
+* 1 TOhm from every node to ground, as in dcreg: in the extracted core the disabled blocks' internal
+* nodes float, and without it the operating point at ff_hot in Miller mode at 10 mA took gmin and
+* source stepping twice and ran past the time-out. At 1e-12 S it moves no margin.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(gate) i(vprobe)

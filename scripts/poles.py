@@ -12,8 +12,8 @@ import sim_lines
 BENCH = "poles"
 FOLDER = Path("build/poles")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-FIGURES = ["vout_v", "gate_v", "idp_ua", "gmp_ms", "gdsp_us", "gmea_us", "re_mohm", "aea", "gmf_us", "gout_us",
-           "beta", "re_ac_mohm", "fg_hz", "cg_pf"]
+FIGURES = ["vout_v", "gate_v", "idp_ua", "gmp_ms", "gdsp_us", "cgp_pf", "gmea_us", "aea", "gmf_us", "gout_us",
+           "beta", "re_ac_mohm", "fg_hz", "cg_pf", "rs_kohm", "cs_pf"]
 
 
 def main():

@@ -87,3 +87,40 @@ def test_ranking_puts_the_thresholds_that_split_the_counts_first(monkeypatch):
     assert 3 <= t1 <= 6 and t2 == 80
     # the worst of all: every capacitor in feed-forward or none where it is weakest
     assert pm_sweep.ranked_thresholds(SWEEPS, COUNTS, ["tt"], t2_max=80)[-1][0] == -20.0
+
+
+class Done:
+    """A finished `signoff sim` with one timed-out run and one with a value."""
+    stdout = ("stb ss_cold cout=1n iload=1m sweep_mode=2.0 vsel=0.0: ngspice timed out; see build/x/run.log\n"
+              "stb ss_cold cout=2.2n iload=1m sweep_mode=2.0 vsel=0.0: pm_deg=55.1, ugf_hz=1e5\n")
+    stderr = ""
+
+
+def test_a_run_without_a_value_is_recorded_as_such(monkeypatch):
+    monkeypatch.setattr(pm_sweep.signoff_runs, "simulate", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "2.2n"])
+    monkeypatch.setattr(pm_sweep, "LOADS", ["1m"])
+    monkeypatch.setattr(pm_sweep, "SETTINGS", ["0"])
+    rows = pm_sweep.sweep("config", "ss_cold", 2, 1, "folder")
+    assert rows[0]["pm_deg"] is None and rows[0]["note"].startswith("no value: ngspice timed out")
+    assert rows[1]["pm_deg"] == 55.1 and rows[1]["note"] == ""
+
+
+def test_a_missing_result_line_fails(monkeypatch):
+    monkeypatch.setattr(pm_sweep.signoff_runs, "simulate", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "2.2n", "3.3n"])
+    monkeypatch.setattr(pm_sweep, "LOADS", ["1m"])
+    monkeypatch.setattr(pm_sweep, "SETTINGS", ["0"])
+    with pytest.raises(SystemExit):
+        pm_sweep.sweep("config", "ss_cold", 2, 1, "folder")
+
+
+def test_band_rows_skip_a_point_without_a_value(monkeypatch):
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "22n", "4.7u"])
+    sweeps = SWEEPS + [{"corner": "tt", "mode": 2, "cout": "22n", "pm_deg": ""}]
+    assert pm_sweep.band_rows(sweeps, COUNTS, 5, 80, ["tt"])[1]["pm_min_deg"] == "50.0"
+    # a capacitor whose selected mode has no value at all gives no margin
+    sweeps = [row for row in SWEEPS if (row["mode"], row["cout"]) != (2, "22n")]
+    sweeps.append({"corner": "tt", "mode": 2, "cout": "22n", "pm_deg": ""})
+    row = pm_sweep.band_rows(sweeps, COUNTS, 5, 80, ["tt"])[1]
+    assert row["pm_min_deg"] == "" and row["note"]

@@ -96,6 +96,7 @@ Run the tests:
 | `make bands` | the band table joining the two, `bands.csv` |
 | `make poles` | loop parameters at each mode and load for the notes on the band edges, `poles.csv` |
 | `make startup-cases` | start-up with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, `startup_cases.csv` |
+| `make load-steps` | the specification's load step (0.1 to 10 mA with 1 us edges, and back) in each mode at the smallest and largest capacitor it takes, at tt, ss_cold and ff_hot, `load_steps.csv` and `.png` |
 | `make block-benches` | block benches at every corner, `block_benches.csv` |
 | `make crossings` | block benches at five crossings of the ranges, `crossings.csv` |
 | `make layout`, `make layout-images` | GDS of the drawn blocks in `build/layout/`, their pictures in `doc/` |
@@ -107,7 +108,7 @@ Run the tests:
 | `circuits/` | one SPICE subcircuit for each block, `ldo_core` (analog core) and `ldo_top` (core and logic) |
 | `rtl/ldo_ctrl.sv` | start-up controller |
 | `flow/` | synthesis script and the logic's make rules |
-| `scripts/` | SPICE netlist writer for the synthesised logic, phase-margin sweep and band table, count map, loop parameters, start-up cases, block benches, layout rule check, per-corner table of a sign-off run |
+| `scripts/` | SPICE netlist writer for the synthesised logic, mode boundaries read from the RTL's thresholds (`mode_bounds.py`), the configuration and `signoff sim` helper of the recording scripts (`signoff_runs.py`), phase-margin sweep and band table, count map, loop parameters, load steps, start-up cases, block benches, layout rule check, per-corner table of a sign-off run |
 | `benches/` | ngspice decks, one for each specification row and each block check; `benches/lib/` holds the bench sources and the controller's co-simulation wrapper |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | script tests, logic testbenches, test cases |
