@@ -28,7 +28,7 @@ xload gate 0 cparasitic c=100f
 * own, and its operating point gives that device's saturation voltage.
 etail tail_r 0 xdut.tail 0 1
 eth th_r 0 xdut.th 0 1
-etr tr_r 0 xdut.tr 0 1
+etrh trh_r 0 xdut.trh 0 1
 esl sl_r 0 xdut.sl 0 1
 es1 s1_r 0 xdut.s1 0 1
 es2 s2_r 0 xdut.s2 0 1
@@ -38,7 +38,8 @@ egate gate_r 0 gate 0 1
 enx nx_r 0 xdut.nx 0 1
 evin vin_r 0 vin 0 1
 xrth th_r xdut.ghi 0 0 sg13_lv_nmos w=20u l=2u ng=20
-xrtr tr_r xdut.rn 0 0 sg13_lv_nmos w=8u l=1u ng=4
+* the replica tail's mirror of the high level (xmtrh); the boost level's (xmtr) is not run here
+xrtrh trh_r xdut.rn 0 0 sg13_lv_nmos w=12u l=1u ng=6
 xrtl sl_r ibn 0 0 sg13_lv_nmos w=1u l=2u ng=1
 xrm1 d1_r inp tail_r 0 sg13_lv_nmos w=40u l=1u ng=8
 xrm2 d2_r inn tail_r 0 sg13_lv_nmos w=40u l=1u ng=8
@@ -56,7 +57,7 @@ define margin(vds, vdss) abs(vds) - abs(vdss)
 * high level
 op
 set supply = "$&v(vin)"
-let x = 1000*min(margin(@n.xrth.nsg13_lv_nmos[vds], @n.xrth.nsg13_lv_nmos[vdss]), margin(@n.xrtr.nsg13_lv_nmos[vds], @n.xrtr.nsg13_lv_nmos[vdss]))
+let x = 1000*min(margin(@n.xrth.nsg13_lv_nmos[vds], @n.xrth.nsg13_lv_nmos[vdss]), margin(@n.xrtrh.nsg13_lv_nmos[vds], @n.xrtrh.nsg13_lv_nmos[vdss]))
 let x = min(x, 1000*margin(@n.xrtl.nsg13_lv_nmos[vds], @n.xrtl.nsg13_lv_nmos[vdss]))
 set tail_hi = "$&x"
 let x = 1000*min(margin(@n.xrm1.nsg13_lv_nmos[vds], @n.xrm1.nsg13_lv_nmos[vdss]), margin(@n.xrm2.nsg13_lv_nmos[vds], @n.xrm2.nsg13_lv_nmos[vdss]))

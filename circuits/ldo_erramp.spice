@@ -22,19 +22,24 @@ xdtb tail BST tb VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * load-tracking tail, none and feed-forward modes
 * The replica is 1/1200 of the pass array on GATE and carries 9 to 10 uA at 10 mA
-* (ss_cold to ff_hot), mirrored 1:1 into the tail. In none mode this costs 55 to 70 uA
-* of supply at 10 mA (under 0.7% of the load) and under 0.3 uA at no load, where GATE
-* sits within a threshold of VIN. At 1.14 V and ss_cold the replica keeps 0.5 V and
-* its tail mirror 0.2 V above saturation.
+* (ss_cold to ff_hot). It is mirrored 1:1.5 into the tail in none mode (xmtrh) and
+* 1:1 in feed-forward mode (xmtr), whose lead doublet shrinks as beta Gm grows.
+* In none mode the ground current at 10 mA rises by 89 to 95 uA over no load (under 1%
+* of the load; 60 to 68 uA at 1:1), and by 0.2 uA at no load, where GATE sits within
+* a threshold of VIN (schematic, tt and ss_cold, 1.2 V). The 1:1.5 side moved none at 150 nF,
+* 10 mA, ss_cold from 47.7 to 51.9 deg on the schematic; the sink mirror keeps its
+* headroom at 1.14 V, ss_cold (output error -1.8 to -0.8% there).
 * The loop through the replica lowers Re rather than raising it. Its gain is -0.3 to -0.4
 * at 10 mA and about -0.1 at 1 mA, read from Re with the replica's gate held and free.
-* It stays off in Miller mode, where a 10 uA tail at 10 mA would lift Gm thirtyfold.
+* It stays off in Miller mode, where a 10 uA tail at 10 mA would lift Gm thirtyfold;
+* there rn is held at VSS and both tail mirrors are off.
 xrep rd GATE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 xrsh rd HI rn VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xrsb rd BST rn VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xmrd rn rn VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xmtr tr rn VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-xdrh tail HI tr VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmtrh trh rn VSS VSS sg13_lv_nmos w=12u l=1u ng=6
+xdrh tail HI trh VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xdrb tail BST tr VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xrph rn HIB rp VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrpb rp BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,12 +1,14 @@
 Compensation bands: design notes
 ================================
 
-These notes place the poles and zeros of the loop at the edge of each compensation band, and name what moves each edge. Small-signal figures come from ``make poles`` (``benches/poles.sp``, recorded in ``doc/results/poles.csv``): the operating point of the closed loop in each mode at 0, 1 and 10 mA, and the gate node's impedance with VOUT held at AC ground, on the schematic because they read device probes. Margins and crossovers come from ``make pm-sweep`` at tt, ss_cold and ff_hot (``doc/results/pm_sweep_CORNER.csv``), which simulates the drawn error amplifier, feed-forward cell and Miller path extracted. The band table that joins them with the count map is ``doc/results/bands.csv`` (``make bands``).
+These notes place the poles and zeros of the loop at the edge of each compensation band, and name what moves each edge. Small-signal figures come from ``make poles`` (``benches/poles.sp``, recorded in ``doc/results/poles.csv``): the operating point of the closed loop in each mode at 0, 1 and 10 mA, the gate node's admittance with VOUT held at AC ground, and the amplifier's transconductance from an AC source in series with the reference, on the schematic because they read device probes. Margins and crossovers come from ``make pm-sweep`` at tt, ss_cold and ff_hot (``doc/results/pm_sweep_CORNER.csv``), which simulates the drawn error amplifier, feed-forward cell and Miller path extracted. The band table that joins them with the count map is ``doc/results/bands.csv`` (``make bands``).
 
-Symbols: gm_p is the pass array's transconductance, Gm the error amplifier's (pair gm times its mirror ratio, 1 at the low level and 4 with HI), Re its output resistance and A = Gm Re its gain, Cg the gate node's capacitance, Co the output capacitor, beta the divider ratio (0.875 at 0.8 V, 0.778 at 0.9 V). Cc = 10 pF and Rz = 50 kOhm form the Miller path; the feed-forward cell has Cf = 2 pF, Rf = 80 kOhm, a pair of gm_f each and a 1:3 mirror, so that it drives g_ff = 1.5 gm_f into its output node, which reaches GATE through Ck = 10 pF.
+Symbols: gm_p is the pass array's transconductance, Gm the error amplifier's, Re its output resistance and A = Gm Re its gain, Cg the gate node's capacitance, Co the output capacitor, beta the divider ratio (0.875 at 0.8 V, 0.778 at 0.9 V). Cc and Rz form the Miller path. The feed-forward cell high-passes VOUT through Cf and Rf into a pair of gm_f each and drives g_ff into GATE. Rl and Cl are the lag-lead from GATE to VIN that feed-forward mode switches in. The band plan below gives the third landing's values (Cc = 10 pF, Rz = 50 kOhm, Cf = 2 pF, Rf = 80 kOhm, the cell reaching GATE through Ck = 10 pF, no lag-lead); the fourth design's are in "The changed design".
 
 Band plan
 ---------
+
+The plan was written before the circuits changed, from the third landing's poles and sweeps; it is kept as it was, and the sections after it record what the changed circuits measure.
 
 Each mode must hold 45 deg (aim 55) at 0, 1 and 10 mA and both settings over every capacitor that the count can place in it at any corner or seed. The count map gives these counts on the E6 steps (nominal at the three corners, 20 seeds at tt):
 
@@ -49,7 +51,7 @@ One count spans about 5 nF, so T1 sets where Miller hands over to feed-forward a
    * - Edge
      - Binding case
      - What sets it
-     - Today (poles and sweeps)
+     - Before the change (the third landing's poles and sweeps)
      - Change
    * - Miller, top, 15 nF
      - 0 mA, ff_hot
@@ -79,10 +81,96 @@ One count spans about 5 nF, so T1 sets where Miller hands over to feed-forward a
 
 A small-signal model of the feed-forward loop (gate admittance 1/Re + s Cg + 1/(Rl + 1/(s Cl)), injected current (beta Gm + g_ff s Rf Cf / (1 + s Rf Cf)) v_out, output admittance 1/Ro + s Co with 10 mOhm ESR), fed with the tt values of ``doc/results/poles.csv`` and Cg = 1.2 pF, chose the starting values. Without a lag-lead it gives 12 deg at 22 nF and 10 mA. With Rl = 100 kOhm and Cl = 10 pF it gives 25 deg there, and with Rl = 15 to 20 kOhm, Cl = 20 to 40 pF, g_ff = 300 to 600 uS and Rf Cf = 0.5 to 1.6 us it holds 52 to 60 deg at 0, 1 and 10 mA from 15 nF to 4.7 uF. The model leaves out the pass device's gate-drain capacitance and the cell's own poles, so the sweeps decide.
 
+The changed design
+------------------
+
+The fourth design makes the changes of the plan's last column in the three blocks. Each block's sizes and their reasons are beside its devices in ``circuits/``.
+
+- **Error amplifier** (``ldo_erramp``). A replica of 1/1200 of the pass array on GATE carries 9 to 10 uA at 10 mA and under 0.3 uA at no load, and feeds it 1:1.5 into the high level's tail in none mode and 1:1 into the boost level's in feed-forward mode, where a larger beta Gm would shrink the cell's lead doublet. The loop through the replica lowers Re rather than raising it (its gain read -0.3 to -0.4 at 10 mA and about -0.1 at 1 mA on the 1:1 mirror, from Re with the replica's gate held and free), and it left the gate pole where it was. The low level has its own pair at 0.5 uA with 57 kOhm in each source, and the off tails are cut at their drains, so that Gm at the low level reads 5.8 to 6.4 uS at every corner.
+- **Feed-forward cell** (``ldo_ffgm``). Rf Cf is 125 kOhm and 4 pF (0.5 us), the pair of gm_f = 171 to 228 uS runs in weak inversion at 5.5 uA a side, and its current reaches GATE whole through folded 1:3 mirrors, so g_ff = 3 gm_f. Feed-forward mode switches in the lag-lead Rl = 9 kOhm (rppd) and Cl = 30 pF (cap_cmim to VIN), with the switch at the resistor's far end.
+- **Miller path** (``ldo_miller``). Cc = 60 pF and Rz = 10 kOhm, with the transmission gate (40 um and 80 um) at the GATE end, so that the other modes see only the gate's junctions.
+
+The loop parameters that ``make poles`` reads from the changed circuits, over tt, ss_cold and ff_hot, both settings (schematic; Rs and Cs are the branch that the mode switches onto GATE, read from GATE's admittance at 10 MHz and 10 kHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, load
+     - Gm (uS)
+     - Re (MOhm)
+     - A
+     - Gate 3 dB point
+     - Rs, Cs
+   * - Miller, 0 mA
+     - 5.82 to 5.94
+     - 2.58 to 6.64
+     - 15 to 39
+     - 363 Hz to 1.1 kHz
+     - 8.9 to 10.8 kOhm, 54 to 66 pF
+   * - Miller, 10 mA
+     - 6.20 to 6.42
+     - 4.5 to 6.7
+     - 29 to 42
+     - 379 to 640 Hz
+     - as at 0 mA
+   * - Feed-forward, 0 mA
+     - 108 to 129
+     - 0.039 to 0.29
+     - 4.2 to 38
+     - 15 to 124 kHz
+     - 6.9 to 12.1 kOhm, 26.9 to 32.9 pF
+   * - Feed-forward, 10 mA
+     - 221 to 259
+     - 0.15 to 0.17
+     - 37 to 40
+     - 28 to 33 kHz
+     - 7.7 to 8.8 kOhm, 26.4 to 32.8 pF
+   * - None, 0 mA
+     - 519 to 616
+     - 0.028 to 0.075
+     - 15 to 46
+     - 1.9 to 5.8 MHz
+     - open
+   * - None, 10 mA
+     - 1110 to 1310
+     - 0.024 to 0.029
+     - 31 to 32
+     - 2.3 to 3.4 MHz
+     - open
+
+The lowest gains are at ff_hot and no load, where the pass carries 34 uA and GATE sits within 0.14 V of VIN. The quiescent current at tt and no load reads @@IQ@@.
+
+GATE's capacitance
+------------------
+
+The admittance gives Cg, GATE's capacitance without the switched branch. Beside the pass array's own (``cgp_pf``, its devices' gate capacitance with the overlaps, 0.55 to 0.77 pF), GATE carries (``doc/results/poles.csv``, schematic, both settings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - 0 mA
+     - 1 mA
+     - 10 mA
+   * - Miller (Cc and Rz listed apart)
+     - 0.39 to 0.42 pF
+     - 0.35 to 0.41 pF
+     - 0.34 to 0.41 pF
+   * - Feed-forward (Rl and Cl listed apart)
+     - 0.55 to 0.76 pF
+     - 0.44 to 0.69 pF
+     - 0.53 to 0.80 pF
+   * - None
+     - 0.38 to 0.55 pF
+     - 0.59 to 0.75 pF
+     - 0.77 to 1.42 pF
+
+In none mode GATE stays within 0.5 pF of the pass array's own only at no load at tt and ff_hot; at 1 and 10 mA it carries up to 1.42 pF more (ss_cold, 10 mA). Most of that is the replica's loop, which lowers Re and raises the apparent capacitance together. Measured with the replica mirrored 1:1 into the high level's tail, before its 1:1.5 mirror (0.70 to 1.15 pF more at 10 mA then), and its gate held for AC (a 1 MH and 1 F copy of the bench), GATE carried 0.41 pF more at tt and 0.73 pF at ss_cold at 10 mA, Re rose from 0.034 to 0.046 MOhm (tt) and A from 36 to 49, and the gate pole stayed at 2.86 to 2.87 MHz; that copy was not run again on the 1:1.5 mirror. The rest is the amplifier's output devices, which the load-tracking tail drives harder at 10 mA; the open transmission gate adds 0.06 pF and the disabled feed-forward cell 0.02 pF (copies of the bench with each block removed). The budget of 0.5 pF is not met in none mode at load, and stays on the pending list as ``gate_cap``; since the edge scales with A over the gate pole rather than with Cg alone, the replica's share of it does not cost margin.
+
 Where the bands end
 -------------------
 
-Worst margin over 0, 1 and 10 mA and both settings, from the three sweeps:
+Worst margin over 0, 1 and 10 mA and both settings, from the three sweeps on the extracted core (``make pm-sweep``). The none and feed-forward modes ran again at every corner after the high level's replica mirror went to 1:1.5 (``scripts/pm_sweep.py --modes 0,2``), all with the bench's 1 TOhm shunt. The Miller rows were kept from the runs before: in Miller mode the replica, both its mirrors and the switch to the new one are off, so the change reaches no node of that loop. Of those, tt and ss_cold ran without the shunt and ff_hot with it; six tt points run again with it moved by at most 0.01 deg. Against the runs before the 1:1.5 mirror, feed-forward moved by at most 0.3 deg at any point (ff_hot) and none rose by up to 7.2 deg.
 
 .. list-table::
    :header-rows: 1
@@ -94,26 +182,31 @@ Worst margin over 0, 1 and 10 mA and both settings, from the three sweeps:
      - ff_hot
    * - Miller, top
      - 0 mA
-     - 45.2 deg at 6.8 nF, 40.0 at 10 nF
-     - 47.9 deg at 6.8 nF, 41.4 at 10 nF
-     - 48.2 deg at 2.2 nF, 41.1 at 3.3 nF
+     - 48.8 deg at 33 nF, 42.6 at 47 nF
+     - 54.5 deg at 33 nF, 47.7 at 47 nF, 41.4 at 68 nF
+     - 52.6 deg at 22 nF, 46.0 at 33 nF, 41.2 at 47 nF
+   * - Miller, 1 nF
+     - 10 mA
+     - 65.5 deg
+     - 65.5 deg
+     - 65.9 deg
    * - Feed-forward, bottom
      - 10 mA
-     - 42.4 deg at 47 nF, 47.9 at 68 nF
-     - 45.4 deg at 47 nF (0 mA reads 41.0 there)
-     - 40.9 deg at 33 nF, 48.4 at 47 nF
-   * - Feed-forward, top
-     - 1 mA
-     - 48.7 deg at 220 nF, 43.6 at 330 nF
-     - 48.3 deg at 220 nF, 42.8 at 330 nF
-     - 47.3 deg at 150 nF, 43.0 at 220 nF
+     - 43.8 deg at 10 nF, 49.5 at 15 nF
+     - 41.2 deg at 10 nF, 47.9 at 15 nF
+     - 40.9 deg at 6.8 nF, 46.9 at 10 nF
+   * - Feed-forward, above the bottom edge
+     - 1 and 10 mA
+     - 45.3 deg at 470 nF, the least from 15 nF to 4.7 uF
+     - 48.5 deg at 470 and 680 nF, the least from 15 nF to 4.7 uF
+     - 46.1 to 46.8 deg from 33 to 100 nF (1 mA, and 10 mA at 100 nF); 41.9 deg at 330 nF, under 45 from 150 nF to 1 uF (10 mA)
    * - None, bottom
      - 10 mA
-     - 43.3 deg at 330 nF, 50.8 at 470 nF
-     - 41.5 deg at 330 nF, 48.9 at 470 nF
-     - 39 deg at 68 nF, 47 at 100 nF
+     - 37.9 deg at 68 nF, 45.3 at 100 nF
+     - 41.6 deg at 100 nF, 49.7 at 150 nF
+     - 44.4 deg at 100 nF, 52.7 at 150 nF
 
-Feed-forward stays between 38 and 44 deg from its top edge up to 4.7 uF at every corner, so it does not hold to 4.7 uF.
+Against the third landing, Miller's top edge moved from 2.2 to 3.3 nF to 33 to 47 nF at ff_hot, feed-forward's bottom edge from 33 to 68 nF to 10 to 15 nF, and none's from 330 nF (ss_cold) to 100 to 150 nF. The bands now overlap: Miller and feed-forward both hold from 15 to 22 nF at every corner, and feed-forward and none both hold at 150 nF at tt and ss_cold and at 100 nF at tt. Feed-forward holds to 4.7 uF at tt and ss_cold; at ff_hot it dips under 45 deg from 150 nF to 1 uF at 10 mA.
 
 Miller mode at no load
 ----------------------
@@ -122,7 +215,7 @@ With Co well above Cc and Cc well above Cg, the Miller loop is
 
     L(s) = (beta Gm / (s Cc)) (1 + s Cc (Rz - 1/gm_p)) / (1 + s Co / gm_p)
 
-with its crossover near beta Gm / (2 pi Cc), the output pole at gm_p / (2 pi Co) and a left-half-plane zero at 1 / (2 pi Cc (Rz - 1/gm_p)). At no load the pass carries only the minimum current of Miller mode (72 uA at tt), so gm_p is at its least and the output pole falls with Co until it passes under the crossover.
+with its crossover near beta Gm / (2 pi Cc), the output pole at gm_p / (2 pi Co) and a left-half-plane zero at 1 / (2 pi Cc (Rz - 1/gm_p)). At no load the pass carries only the minimum current of Miller mode (70 to 75 uA), so gm_p is at its least and the output pole falls with Co until it passes under the crossover. Cc and Rz here are the branch that the poles bench reads at each corner (the cap_cmim and rppd corners included):
 
 .. list-table::
    :header-rows: 1
@@ -130,69 +223,119 @@ with its crossover near beta Gm / (2 pi Cc), the output pole at gm_p / (2 pi Co)
    * - 0 mA, 0.8 V
      - gm_p
      - Gm
+     - Cc, Rz
      - beta Gm / (2 pi Cc)
      - zero
      - 45 deg by the formula
      - 45 deg in the sweep
    * - tt
      - 1.87 mS
-     - 9.50 uS
-     - 132 kHz
-     - 322 kHz
-     - 6.5 nF
-     - between 6.8 and 10 nF
+     - 5.83 uS
+     - 59.9 pF, 9.8 kOhm
+     - 13.5 kHz
+     - 287 kHz
+     - 34 nF
+     - between 33 and 47 nF
    * - ss_cold
      - 2.25 mS
-     - 9.80 uS
-     - 137 kHz
-     - 321 kHz
-     - 7.7 nF
-     - between 6.8 and 10 nF
+     - 5.82 uS
+     - 65.9 pF, 10.8 kOhm
+     - 12.3 kHz
+     - 233 kHz
+     - 46 nF
+     - between 47 and 68 nF
    * - ff_hot
      - 1.53 mS
-     - 14.8 uS
-     - 206 kHz
-     - 323 kHz
-     - 4.6 nF
-     - between 2.2 and 3.3 nF
+     - 5.93 uS
+     - 54.0 pF, 8.9 kOhm
+     - 15.3 kHz
+     - 357 kHz
+     - 25 nF
+     - between 33 and 47 nF
 
-At ss_cold and 6.8 nF the formula gives 45.8 deg at 92 kHz against 47.9 deg at 92 kHz in the sweep. At ff_hot the sweep's edge lies below the formula's; the formula leaves out the gate node's own capacitance and the extracted wiring, and this was not traced further. The edge scales as gm_p Cc / (beta Gm): it moves up with the minimum pass current in Miller mode, with Cc, and with a smaller Gm at the low level. At ff_hot Gm is 1.5 times its tt value because the off high and boost tails of the amplifier leak into the pair (the failures record, "Compensation bands", attempt 1).
+The formula's edge lies about 18% (tt and ss_cold) and 31% (ff_hot) under the sweep's, read by interpolating the sweep: it leaves out the amplifier's finite Re, whose pole at 1 / (2 pi Re Cc) (400 Hz to 1.1 kHz) adds phase below the crossover. Against the third landing, Cc / (beta Gm) is about 15 times larger at ff_hot (60 pF against 10 pF, 5.9 uS against 14.8 uS), and the edge moved about 13 times, from 2.2 to 3.3 nF to about 36 nF. beta Gm Rz is 0.05, so the loop does not cross again above the zero, and 1 nF holds 65.5 to 65.9 deg at 10 mA, where the pass's gm_p of 76 to 82 mS puts its output pole highest.
 
 Feed-forward mode
 -----------------
 
-In feed-forward mode the amplifier runs at its boost level (Gm 116 to 139 uS, Re 0.37 to 0.44 MOhm, A about 50). The gate node's impedance has its 3 dB point at 31 to 37 kHz at 1 and 10 mA, an effective Cg of 11 to 13 pF: Ck reaches GATE through the cell's output node, whose resistance is low against 1/(2 pi f Ck) at those frequencies. The cell's path is high-passed by Rf Cf at 1 / (2 pi Rf Cf) = 995 kHz, and with g_ff about 300 uS against beta Gm of about 114 uS the lead zero
+In feed-forward mode the amplifier runs at its boost level, the cell adds g_ff = 3 gm_f = 0.51 to 0.68 mS through the high-pass Rf Cf, and GATE carries the lag-lead. Its admittance is
+
+    Y_gate(s) = 1/Re + s Cg + s Cl / (1 + s Rl Cl)
+
+so GATE has a pole at 1 / (2 pi Re (Cl + Cg)) (15 to 33 kHz, the gate's 3 dB point above), turns resistive at the lag-lead's zero 1 / (2 pi Rl Cl) (550 to 790 kHz over the corners, with the switch in Rl) and stays at about Rl up to 1 / (2 pi Rl Cg), above 10 MHz. The cell's path gives the lead zero
 
     z_f = 1 / (2 pi (1 + g_ff / (beta Gm)) Rf Cf)
 
-sits near 280 kHz, with its pole at 995 kHz.
+under its pole at 1 / (2 pi Rf Cf), about 318 kHz: about 41 to 50 kHz at no load and 72 to 87 kHz at 10 mA, where the load-tracking tail has raised beta Gm.
 
-- **Top edge, 1 mA.** The crossover falls with Co: 99 to 112 kHz at 330 nF (tt and ss_cold). There it lies between the gate pole (31 kHz) and the lead zero (280 kHz), where the output and the gate node both act as poles, and the margin reads 42.8 to 44.4 deg. The prior-art report ("Auto-Reconfigurable Low Drop-Out Regulator Supporting Zero to Infinite Output Capacitance", section 3.5) places the zero on the gate pole: that takes (1 + g_ff / (beta Gm)) Rf Cf about nine times larger, or a gate pole nine times higher.
-- **Bottom edge, 10 mA.** gm_p is 75 to 82 mS, about four times its 1 mA value, and the crossover climbs to 2.0 to 2.4 MHz at 47 nF, past 1 / (2 pi Rf Cf). Above that frequency the cell adds no more lead, and the margin reads 42 to 51 deg there. A larger Rf Cf, which moves the zero down for the top edge, moves this corner down too and raises the bottom edge; the coordinate search of attempt 3 found no setting that held both.
-
-The two edges pull Rf Cf in opposite directions. The lever left is the gate pole itself: a lower Re Cg in feed-forward mode (less coupling capacitance on GATE, or a higher amplifier level) raises it towards the zero without moving 1 / (2 pi Rf Cf).
+- **Bottom edge, 10 mA.** gm_p is 75 to 82 mS and the crossover lies at 2.3 to 3.5 MHz at 15 nF, where GATE is the resistor Rl and the cell's lead has ended: the loop is the output's pole and the small phase of Cg against Rl, with Re's share of gain cut to Rl / Re. That holds 47.9 deg and more at 15 nF at every corner, and falls under 45 deg at 10 nF (tt and ss_cold) and 6.8 nF (ff_hot), where the crossover climbs towards the cell's and the mirrors' own poles.
+- **Mid band at ff_hot, 10 mA.** From 150 nF to 1 uF the crossover lies at 430 to 130 kHz, between GATE's pole and the lag-lead's zero, where GATE acts as a capacitor and both nodes lag. The lead there comes only from the cell's doublet, whose spread 1 + g_ff / (beta Gm) is 3.7 at ff_hot and 10 mA (the tail's 9 to 10 uA raises beta Gm), against 6.6 at no load. That dip reads 41.9 to 44.2 deg. At tt and ss_cold the same region holds 45.3 and 48.5 deg. With T2 = 27 none mode takes 150 nF and up, so this dip lies outside feed-forward's band; it is reached only after a reset shorter than the minimum RST_N low time, which shortens a large capacitor's count.
+- **Top, 4.7 uF.** The crossover falls under GATE's pole and the margin rises again: 52.5 to 57.2 deg at 4.7 uF.
 
 None mode at full load
 ----------------------
 
-With Cc shorted and the cell off, the gate node reads 0.08 to 0.09 MOhm at the high level with its 3 dB point at 1.5 to 1.7 MHz (Cg about 1.2 pF) at tt and ss_cold. The loop is then the output pole, well below crossover, and the gate pole:
+With the Miller path open and the cell off, GATE is Re and Cg alone, with its 3 dB point at 2.2 to 2.9 MHz at 10 mA. The loop is the output pole, well below crossover, and the gate pole:
 
     crossover = beta A gm_p / (2 pi Co),   45 deg where it meets the gate pole
 
-which puts the bottom edge at beta A gm_p / (2 pi f_gate) = 316 to 367 nF at 10 mA (tt and ss_cold), against 330 to 470 nF in the sweep. It moves down with a lower A or a higher gate pole, and up with the load, through gm_p. At ff_hot the disabled cell's output node leaks, so Ck loads GATE through a resistance: the gate's 3 dB point reads 0.13 MHz, but the load is a series RC whose lag stays bounded, and none holds from 100 nF there.
+which puts the bottom edge at beta A gm_p / (2 pi f_gate) = 89 to 114 nF at 0.9 V and 122 to 155 nF at 0.8 V (10 mA, the three corners, ss_cold highest), against the sweep's edge just under 100 nF at tt, between 100 and 150 nF at ss_cold and just over 100 nF at ff_hot, the 0.8 V setting binding. The formula leaves out the pass's gate-drain capacitance and the amplifier's inner poles, and lies 10 to 30% above the sweep. With the replica mirrored 1:1 the same formula gave 120 to 139 nF and 157 to 185 nF, and ss_cold read 44.9 deg at 150 nF (0.8 V, 10 mA); the 1:1.5 mirror lowered A at 10 mA from 35 to 37 to 31 to 32 and raised the gate pole from 2.2 to 2.9 MHz to 2.3 to 3.4 MHz. Against the third landing's edge of 316 to 367 nF: with the replica's gate tied to VIN (no tail current from it, a copy of the poles bench on the 1:1 design) the circuit read A of 53 to 54 and a gate pole of 1.5 to 1.6 MHz at tt at 10 mA, which puts the edge near 320 nF; the replica's current raised the gate pole to 2.87 MHz with A at 49 (its gate held for AC), and its loop then lowered A to 36 with the gate pole unchanged. The disabled feed-forward cell and the open Miller path no longer load GATE. The edge moves down with a lower A or a higher gate pole, and up with the load, through gm_p.
+
+Load steps
+----------
+
+``make load-steps`` (``benches/loadstep_modes.sp``, ``doc/results/load_steps.csv`` and ``.png``, core extracted) applies the specification's step, 0.1 to 10 mA with 1 us edges and back after 200 us, at 0.9 V with the mode forced, at the smallest and largest capacitor that each mode takes (feed-forward and none up to 4.7 uF, which a short reset can give them). The runs were made under T2 = 26, as the table's header says; T2 = 27 chooses the same capacitors. Undershoot and overshoot are measured from the level before each edge, so they include the output's shift with load (about 9 to 12 mV); the recovery is the time outside 4% of the loaded and unloaded level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, capacitor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Miller, 1 nF
+     - 255 / 252 mV, 39 / 35 us
+     - 233 / 224 mV, 44 / 36 us
+     - 287 / 286 mV, 32 / 38 us
+   * - Miller, 15 nF
+     - 252 / 225 mV, 39 / 35 us
+     - 231 / 208 mV, 45 / 36 us
+     - 284 / 247 mV, 33 / 37 us
+   * - Feed-forward, 22 nF
+     - 36 / 32 mV, 0.6 us
+     - 27 / 27 mV, within 4%
+     - 54 / 40 mV, 0.8 us
+   * - Feed-forward, 4.7 uF
+     - 13 / 9 mV, within 4%
+     - 12 / 9 mV, within 4%
+     - 17 / 13 mV, within 4%
+   * - None, 150 nF
+     - 10 / 10 mV, within 4%
+     - 9 / 9 mV, within 4%
+     - 12 / 12 mV, within 4%
+   * - None, 4.7 uF
+     - 10 / 10 mV, within 4%
+     - 9 / 9 mV, within 4%
+     - 12 / 12 mV, within 4%
+
+(undershoot / overshoot, then the time outside 4% after the step up / down.)
+
+Miller mode's figures are not what a logic domain accepts: a dip of 230 to 290 mV from 0.9 V, and 32 to 45 us outside 4%. The cause is the low level's slew: on a large error the pair's 0.5 uA is all that charges Cc, about 8 mV/us into 60 pF, while the output falls at the load's rate until GATE has moved by the pass's change of source-gate voltage. The release is the same in reverse, and the PMOS pass cannot sink, so the output stays high until the loop has pulled GATE back. A loop that answered within 100 ns would lose about 50 mV at 1 nF. Neither lever built here reaches that: more current at the low level raises Gm, which moves Miller's top edge down, and raises the output error through the mirrors' offset; the load-tracking tail in Miller mode would lift Gm about thirtyfold at 10 mA. A slew boost that acts only on a large error (a comparator on the pair's outputs switching the high level in for the duration of the slew) is the remaining fix, not built; the figure stays on the pending list as ``miller_load_step``. The locked undershoot row (100 nF, feed-forward mode) is not affected.
 
 The band table and the thresholds
 ---------------------------------
 
-The count map (``make count-map``, ``doc/results/count_map.csv``) gives 1 to 4.7 nF a count of 2 at every corner, 15 nF 4 or 5, 22 nF 5 or 6 over the seeds at tt, 220 nF 43 to 47 and 330 nF 55 (saturated) over the corners. Ranking every pair of thresholds on the band table put T1 = 6 first with T2 anywhere from 48 to 63 (first with the count map made under T2 = 80, where 330 nF counted 63 to 70), and T2 = 55 sits in the middle of that gap. The band table with T1 = 6 and T2 = 55 (``doc/results/bands.csv``) has 21 of its 69 rows under 45 deg:
+The count map (``make count-map``, ``doc/results/count_map.csv``) gives 1 to 4.7 nF a count of 2 at every corner, 15 nF 4 or 5, 22 nF 5 to 7 over the seeds at tt, 33 nF 7 to 9, 100 nF 20 to 22 and, in the map made under T2 = 55, 150 nF 30 to 33 over the corners. Ranking every pair of thresholds on the band table of the fourth design's sweeps and that map puts every T1 from 5 to 8 with every T2 from 23 to 30 first, all rows at 45 deg or more and the worst 46.1 deg. T1 = 6 keeps one count between 15 nF and the threshold, with 22 nF on either side, where Miller reads 52.6 deg and more and feed-forward 48.6 deg and more; T2 = 26 and T2 = 27 both sit in the middle of the gap between 100 and 150 nF (three counts to one side, four to the other), and T2 = 27 was taken because it also keeps 100 nF in feed-forward mode in the logic bench, which runs its large capacitors with the comparator 1 us late (the sense block's comparator measures 14 to 19 ns, ``sense_cmp``). The map was then made again under T2 = 26 (its runs straddled the change to the high level's replica mirror, which sits in the amplifier, off until LOOP_EN rises after the count): every nominal count under 26 came out the same, and the seeds at tt spread 22 nF over 5 to 7 against 5 to 6 before, on the same side of both thresholds. Its capacitors from 150 nF up, which saturate at T2, were then run again under T2 = 27 (``scripts/count_map.py --only``, merged into the same table): every nominal count from 150 nF up saturated at 27, and of the 20 seeds at 150 nF at tt one counted 26, against a nominal count of 31 in the map made under T2 = 55, so it latches feed-forward (49.2 deg at tt). Mismatch at 150 nF thus spans most of the gap between the two capacitors' nominal counts. The seeds ran at tt only; the same spread at ff_hot, where feed-forward reads 43.9 deg at 150 nF, is not in the table, and stays on the pending list with ``ff_above_band``.
 
-- Miller from 10 nF at tt and ss_cold and from 3.3 nF at ff_hot up to 15 nF, worst 24.4 deg at 15 nF (ff_hot);
-- feed-forward from 22 nF to 47 nF at tt, to 68 nF at ss_cold and to 33 nF at ff_hot, worst 29.2 deg at 22 nF (tt, where the seeds give both modes), and at 220 nF at ff_hot (43.0 deg);
-- none at 330 nF at tt (43.3 deg) and ss_cold (41.5 deg).
+The band table with T1 = 6 and T2 = 27 (``doc/results/bands.csv``, ``make bands``, core extracted) holds 45 deg on all of its 69 rows, every capacitor of the E6 steps from 1 nF to 4.7 uF at tt, ss_cold and ff_hot in the mode that the count selects. The worst rows are feed-forward at ff_hot from 33 to 100 nF (46.1 to 46.8 deg, at 1 mA), feed-forward at 100 nF at tt (49.6 deg) and none at 150 nF at ss_cold (49.7 deg). 16 rows are under the aim of 55 deg: feed-forward from 22 to 100 nF at tt and ff_hot and at 100 nF at ss_cold, and none at 150 nF at tt, ss_cold and ff_hot.
 
-The nominal counts ran first with T1 = 5 and T2 = 80; the whole map was then run again under T1 = 6 and T2 = 55, and every count under 55 came out the same.
+- Miller takes 1 to 15 nF (and 22 nF for some seeds at tt): 59.5 deg and more.
+- Feed-forward takes 22 to 100 nF: 46.1 deg and more (ff_hot), 49.6 at tt and 52.8 at ss_cold.
+- None takes 150 nF to 4.7 uF: 49.7 deg and more (ss_cold), 53.5 at tt and 52.7 at ff_hot; one seed of 150 nF at tt latches feed-forward, which holds 49.2 deg there.
+
+A reset shorter than the minimum RST_N low time can leave a capacitor above 150 nF counting short, into feed-forward mode. Feed-forward holds 45.3 deg and more from 150 nF to 4.7 uF at tt and 48.5 at ss_cold, but at ff_hot it reads 41.9 to 44.2 deg from 150 nF to 1 uF at 10 mA (the mid-band dip above); that case stays on the pending list as ``ff_above_band``.
 
 What the attempts changed
 -------------------------
 
-The failures record ("Compensation bands") holds the three redesigns. In these terms: attempt 1 raised Cc, halved the amplifier's low tail and cut the leakage of its off tails at ff_hot, which moved the Miller edge; attempt 2 raised Cc to 80 pF and the minimum pass current to 80 uA, which moved it to about 95 nF at ff_hot on the schematic but cost the extracted 1 nF case its margin; attempt 3 searched the feed-forward cell's Rf Cf, g_ff and Ck and the amplifier's boost level, and met the trade-off above.
+The failures record ("Compensation bands") holds the three redesigns of the third landing, and "Compensation bands, the fourth design" the tries within the fourth. In these terms: attempt 1 raised Cc, halved the amplifier's low tail and cut the leakage of its off tails at ff_hot, which moved the Miller edge; attempt 2 raised Cc to 80 pF and the minimum pass current to 80 uA, which moved it to about 95 nF at ff_hot on the schematic but cost the extracted 1 nF case its margin; attempt 3 searched the feed-forward cell's Rf Cf, g_ff and Ck and the amplifier's boost level, and met the trade-off between its edges. The fourth design changed the causes instead: Cc / (beta Gm) about fifteen times larger with Rz scaled down (Miller), a listed lag-lead that holds GATE resistive where the 10 mA crossovers lie (feed-forward), and a tail that follows the load with GATE cleared of the other modes' branches (none).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of horizon-rail was reviewed before any circuit existed, by working concrete cases through it at the worst corner with hand calculations and small behavioural models. A second reading of the plan and the specification added the cases R1 to R5, and a review of the first cut, which read its netlists and benches, ran its CI in a clean clone and tried a co-simulated start-up, added the findings 24 to 30. Each case is listed below with its severity, the fix that the design carries, and the bench, make target or row that covers it. A case whose part is not built yet says so, and stays on the pending list in ``signoff/pending``.
+The plan of horizon-rail was reviewed before any circuit existed, by working concrete cases through it at the worst corner with hand calculations and small behavioural models. A second reading of the plan and the specification added the cases R1 to R5, and a review of the first cut, which read its netlists and benches, ran its CI in a clean clone and tried a co-simulated start-up, added the findings 24 to 30. A review of the third landing, which ran stability and load-step cases on the schematic with the mode forced and worked hand cases through the changed plan, added the findings 31 to 38. Each case is listed below with its severity, the fix that the design carries, and the bench, make target or row that covers it. A case whose part is not built yet says so, and stays on the pending list in ``signoff/pending``.
 
 The whole-circuit start-up bench (``startup``) runs the synthesised controller at gate level in Icarus through ngspice's d_cosim, with every analog block on transistors. ``make startup-cases`` runs the same bench with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, and records the results in ``doc/results/startup_cases.csv``. ``make block-benches`` runs the block benches at every corner and records them in ``doc/results/block_benches.csv``.
 
@@ -191,8 +191,8 @@ Findings of the first cut's review
    * - 25
      - The Miller and feed-forward bands do not meet between about 7 and 47 nF, and feed-forward and none miss 45 degrees near T2 at ss_cold
      - breaks the capacitor range
-     - not fixed yet: three redesigns were tried and none was kept (see the failures record, "Compensation bands"); the band edges are analysed in the notes on the compensation bands, and T1 = 6 and T2 = 55 come from ranking every pair of thresholds on the band table
-     - ``make pm-sweep`` at tt, ss_cold and ff_hot, ``make count-map`` and ``make bands`` (``doc/results/bands.csv``: 21 of 69 rows under 45 deg, worst 24.4 deg, Miller at 15 nF, ff_hot); pending as ``mode_bands``
+     - the fourth design (findings 31 to 35): Cc of 60 pF with Rz of 10 kOhm and a low level of 5.8 to 6.4 uS, a listed lag-lead switched onto GATE in feed-forward mode, and a tail that follows the load in none and feed-forward modes; T1 = 6 and T2 = 27 from ranking every pair of thresholds on the band table. Three redesigns of the third landing and the tries of the fourth are in the failures record ("Compensation bands")
+     - ``make pm-sweep`` at tt, ss_cold and ff_hot, ``make count-map`` and ``make bands`` (``doc/results/bands.csv``: all 69 rows at 45 deg or more with T1 = 6 and T2 = 27, the worst 46.1 deg, feed-forward at 47 nF, ff_hot); pending only as ``ff_above_band``, feed-forward above its band at ff_hot after a short reset
    * - 26
      - READY rose at ss_cold with 100 nF and the output 14% low, because the ramp count ended with the reference at about 86% of VREF
      - breaks function
@@ -201,8 +201,8 @@ Findings of the first cut's review
    * - 27
      - A short reset at the end of SENSE leaves 600 nF at about 28 mV, which then counts as medium
      - breaks mode selection near T2
-     - T2 = 55 ends a saturated count after 55 cycles, so 600 nF with 15.5 mV left still saturates and latches none; the 1400-cycle wait stays; capacitors just above T2 can still count short after such a pulse, so the minimum RST_N low time goes into the datasheet, and feed-forward does not hold up to 4.7 uF yet
-     - ``make startup-cases`` (1 us reset pulse 1.5 us before the end of SENSE at 600 nF and 1 uF, both latch none with T1 = 6 and T2 = 55); the datasheet is pending as ``datasheet`` and feed-forward at large capacitors as ``mode_bands``
+     - a saturated count ends after T2 cycles, and the 1400-cycle wait stays; capacitors just above T2 can still count short after such a pulse, so the minimum RST_N low time goes into the datasheet, and feed-forward is swept up to 4.7 uF, where it holds 45 deg at tt and ss_cold and dips to 41.9 deg from 150 nF to 1 uF at ff_hot and 10 mA
+     - ``make startup-cases`` (1 us reset pulse 1.5 us before the end of a saturating SENSE at 600 nF and 1 uF, the pulse time worked out from T2 in the RTL: @@PULSE_RESULT@@); the datasheet is pending as ``datasheet``, and feed-forward above its band as ``ff_above_band``
    * - 28
      - The tail-headroom figure of ``ea`` reads device probes, which extraction renumbers
      - breaks CI once the amplifier is drawn
@@ -218,3 +218,56 @@ Findings of the first cut's review
      - costs margin
      - no circuit change yet; any current that the band redesign adds must be found elsewhere
      - ``iq`` row in every mode
+
+Findings of the third landing's review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The feed-forward cell sets the loop through an accidental lag-lead: GATE read 12.4 pF in feed-forward mode against 1.0 pF in none (tt), the disabled cell put about 13 pF on GATE at ff_hot, and feed-forward read 38 to 44 deg from 330 nF to 4.7 uF
+     - breaks the bands
+     - the cell's current reaches GATE whole through folded 1:3 mirrors, and feed-forward mode switches in a listed lag-lead of 9 kOhm (rppd) and 30 pF (cap_cmim to VIN) with its switch at the resistor's far end; disabled, the cell reaches GATE only through two small switch drains (0.02 pF, a copy of the poles bench without the cell)
+     - ``doc/results/poles.csv`` (GATE's capacitance and the switched branch in every mode and corner) and the band table: feed-forward from 22 to 100 nF at 46.1 deg and more (ff_hot) and, above its band after a short reset, 45.3 deg and more at tt and ss_cold
+   * - 32
+     - None's bottom edge follows the amplifier's current at 10 mA (41.5 deg at 330 nF, ss_cold)
+     - breaks the bands near T2
+     - a replica of 1/1200 of the pass array on GATE feeds the high and boost levels' tail, 9 to 10 uA at 10 mA and under 0.3 uA at no load, so the no-load current is unchanged
+     - the band table: none from 150 nF at 49.7 deg and more (ss_cold); ``iq`` in every mode (107.1, 110.7 and 111.8 uA at tt, schematic)
+   * - 33
+     - The replica tail is a positive-feedback loop through the amplifier's source-side diode
+     - costs the band edge
+     - the replica mirrors into the tail, whose current lowers the pair's output resistance, and the loop it closes lowers Re: its gain reads -0.3 to -0.4 at 10 mA and about -0.1 at 1 mA, from Re with the replica's gate held for AC and free; Re is read with the replica connected
+     - ``make poles`` (the replica in place) and copies of its bench with the replica's gate held, in the notes on the compensation bands
+   * - 34
+     - Miller's top edge needs a larger Cc / (beta Gm), and the obvious ways break other rows
+     - breaks the bands near T1
+     - Cc of 60 pF with Rz of 10 kOhm, the low level on its own pair with 57 kOhm in each source at the same 0.5 uA, drain switches on the off tails (Gm 5.8 to 6.4 uS at every corner), the transmission gate 40 um and 80 um (7.2% of Rz at ss_cold, 8.8% at the ss_cold_fastrc crossing)
+     - the band table: Miller from 1 to 15 nF (22 nF for some seeds) at 59.5 deg and more, its top edge at 33 to 47 nF at ff_hot; ``signoff run signoff/ldo_miller.toml`` and ``signoff/ldo_erramp.toml`` at SIGNOFF PASS; ``vout_accuracy`` at ff_hot in every mode
+   * - 35
+     - GATE's strays decide none's edge
+     - costs the band edge
+     - the Miller path is opened at its GATE end (0.06 pF), the disabled feed-forward cell adds 0.02 pF, and the lag-lead is switched out at its far end
+     - ``doc/results/poles.csv``: in none mode GATE carries 0.38 to 1.15 pF over the pass array's own, up to 0.73 pF of it the replica's loop and the amplifier's output at 10 mA, so the 0.5 pF budget is met only at no load; pending as ``gate_cap``
+   * - 36
+     - The quiescent current leaves no room for a stronger feed-forward cell
+     - breaks iq
+     - the cell's tail stays at 11 uA; its g_ff of 0.51 to 0.68 mS comes from a pair in weak inversion and the 1:3 mirrors on both sides, and the replica's current is zero at no load
+     - ``iq`` in every mode: 111.8 uA in feed-forward mode at tt, schematic
+   * - 37
+     - Miller mode's large-signal load step is slow
+     - costs the domain's supply
+     - not fixed: no slew boost was built, because a larger low level raises the output error through the mirrors' offset and the load-tracking tail in Miller mode would lift Gm about thirtyfold at 10 mA, past Miller's top edge; the figure is in the notes on the compensation bands
+     - ``make load-steps`` (``doc/results/load_steps.csv``): Miller mode 231 to 287 mV and 32 to 45 us outside 4% at 1 and 15 nF; feed-forward 12 to 54 mV and none 9 to 12 mV; pending as ``miller_load_step``
+   * - 38
+     - Mode boundaries were worked out by hand in benches and scripts
+     - breaks the locked rows when a threshold moves
+     - ``scripts/mode_bounds.py`` reads T1, T2 and ARM_CYCLES from the RTL and writes the benches' boundaries (``build/logic/mode_bounds.spice``); the start-up cases' reset-pulse time, the load steps' capacitors and the count map's seeds come from the same reading
+     - ``tests/scripts/test_mode_bounds.py`` (moving T1 or T2 moves the bench modes, the expected modes and the reset pulse) and ``test_load_steps.py``

@@ -134,12 +134,13 @@ The first cut's bands were then recorded at tt, ss_cold and ff_hot on the extrac
 Compensation bands, the fourth design
 -------------------------------------
 
-The fourth design changed the three blocks at the causes that the review of the third landing measured, each block in its own configuration first (``signoff run signoff/ldo_erramp.toml``, ``ldo_ffgm.toml``, ``ldo_miller.toml``) and then together with the mode forced in ``stb`` on the schematic. The tries that were not kept:
+The fourth design changed the three blocks at the causes that the review of the third landing measured, each block in its own configuration first (``signoff run signoff/ldo_erramp.toml``, ``ldo_ffgm.toml``, ``ldo_miller.toml``) and then together with the mode forced in ``stb`` on the schematic. Each try, with what was kept:
 
 1. Miller path. With the transmission gate at its old size and moved to the GATE end, the gate read 36% of Rz at ss_cold, where GATE sits at 0.38 to 0.68 V and both devices are near threshold. A sweep of its width settled on 40 um and 80 um (``miller_switch``: 1.2% of Rz at tt, 7.2% at ss_cold, 0.5% at ff_hot, 8.8% at the ss_cold_fastrc crossing). Cc raised to 60 pF alone, with the amplifier of the third landing, held ff_hot at no load only to 42.9 deg at 15 nF and 37.3 deg at 22 nF; the amplifier's lower Gm at the low level brought those to 56.8 and 49.8 deg. A larger Rz was a weak lever: 16.7 kOhm cost the 1 nF case at 10 mA its margin (60 deg against 67 deg), so Rz stays at 10 kOhm with Rz Cc near the third landing's.
 2. Error amplifier. A quarter of the low tail's current had lifted the output 4.2% at ff_hot before, so the low level got its own pair at the same 0.5 uA with 57 kOhm in each source. More degeneration pushed the output error in Miller mode at ff_hot past 4%, because the mirrors' offset current is referred through Gm. Feeding the replica's current into the degenerated pair's tail left it no headroom, so the replica feeds the high levels' tail.
 3. Feed-forward cell. A lag-lead of 6 kOhm lost margin at 47 to 100 nF and 20 pF at 100 to 330 nF (both ff_hot); 9 kOhm and 30 pF were kept. A lag-lead capacitor left floating while switched out gave the none mode's operating point no solution at ss_cold, so it is held at VIN there. The sink mirror's upper devices were widened because supply rejection at 10 mA and ss_cold had fallen with the cell's current reaching GATE whole.
-4. Miller mode's load step. The low level's 0.5 uA slews Cc of 60 pF at about 8 mV/us, so a 0.1 to 10 mA step in Miller mode leaves about 250 to 300 mV of undershoot and 30 to 40 us of recovery (``make load-steps``). A larger low-level current raises the output error through the mirrors' offset, and the load-tracking tail in Miller mode would raise Gm about thirtyfold at 10 mA, past Miller's top edge. No slew boost was built, so the figure stands in the notes on the compensation bands.
+4. None mode's bottom edge at ss_cold. With the replica mirrored 1:1 into the tail in both modes, the sweeps on the extracted core left one row of the band table under 45 deg for the best thresholds (T1 = 6, T2 from 23 to 30): none at 150 nF, 10 mA, 0.8 V, ss_cold, 44.9 deg (47.7 deg on the schematic). The edge scales as A over the gate pole, and both fall as the tail's current rises, so the high level got its own mirror of the replica at 1:1.5 (``xmtrh``), leaving feed-forward mode's 1:1, where a larger beta Gm shrinks the cell's lead doublet. On the schematic the same point read 51.9 deg, the ground current at 10 mA rose from 60 to 68 uA over no load to 89 to 95 uA (tt and ss_cold, under 1% of the load) and the tail's headroom from the replica mirror fell from 259 to 250 mV (``ea_tail_headroom``, ss_cold). The ``ea`` bench's replica of the tail mirror moved to the new device, because at the high level the old one no longer carries current and read -95 mV. On the extracted core, none and feed-forward modes swept again at every corner, the same point read 49.7 deg, and the band table held 45 deg on every row (worst 46.1 deg, feed-forward at 47 nF, ff_hot).
+5. Miller mode's load step. The low level's 0.5 uA slews Cc of 60 pF at about 8 mV/us, so a 0.1 to 10 mA step in Miller mode leaves 231 to 287 mV of undershoot and 32 to 45 us outside 4% at 1 and 15 nF (``make load-steps``, tt, ss_cold and ff_hot). A larger low-level current raises the output error through the mirrors' offset, and the load-tracking tail in Miller mode would raise Gm about thirtyfold at 10 mA, past Miller's top edge. No slew boost was built, so the figure stands in the notes on the compensation bands.
 
 Kit rule deck
 -------------

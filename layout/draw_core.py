@@ -20,7 +20,7 @@ PLAN = {
         ("bias", [("single", ["xmb", "xmcb", "xmtl", "xmbdis", "xshi", "xchi", "xsbst", "xcbst", "xndoff"])]),
         ("tail_switches", [("single", ["xdth", "xdtb", "xdrh", "xdrb", "xrsh", "xrsb", "xrph", "xrpb"])]),
         ("tail", [("inter", ["xmth", "xmtb"])]),
-        ("replica_mirror", [("inter", ["xmrd", "xmtr"])]),
+        ("replica_mirror", [("inter", ["xmrd", "xmtr", "xmtrh"])]),
         ("low_pair", [("cc", ["xml1", "xml2"])]),
         ("pair", [("cc", ["xm1", "xm2"])]),
         ("resistors", [("single", ["xrs1", "xrs2", "xrcb"])]),

@@ -5,14 +5,21 @@ module ldo_ctrl #(
     // joins the phase-margin sweeps at tt, ss_cold and ff_hot (make pm-sweep)
     // with the counts that the sense block and this controller give each
     // capacitor (make count-map). Ranking every pair on that table
-    // (scripts/pm_sweep.py --bands ... --rank) puts T1 = 6 first, with every
-    // T2 from 48 to 63 equal: 220 nF counts 43 to 47 and 330 nF 63 to 70 over
-    // the corners. T2 = 55 sits in the middle of that gap, so that mismatch
-    // moves neither capacitor across it. 1 to 15 nF latch Miller, 22 to 220 nF
-    // feed-forward, and 330 nF and up saturate into none. The bands do not
-    // meet yet: the worst row is Miller at 15 nF, ff_hot.
+    // (scripts/pm_sweep.py --bands ... --rank, on the count map made under
+    // T2 = 55, where 150 nF still counts) puts every T1 from 5 to 8 with every
+    // T2 from 23 to 30 first, all rows at 45 deg or more, the worst 46.1 deg
+    // (feed-forward at 47 nF, ff_hot). The map made again under T2 = 26 and 27
+    // gives the same nominal counts under 26 and the same table. 15 nF
+    // counts 4 to 5 and 33 nF 7 to 9, so T1 = 6 keeps one count between 15 nF
+    // and the threshold, with 22 nF (5 to 7) on either side, where both modes
+    // hold. 100 nF counts 20 to 22 and 150 nF 30 to 33; T2 = 26 and T2 = 27
+    // both sit in the middle of that gap, and T2 = 27 also keeps 100 nF in
+    // feed-forward mode with the comparator 1 us late, as the logic bench
+    // runs its large capacitors (the comparator measures 14 to 19 ns). 1 to
+    // 15 nF latch Miller, 22 to 100 nF feed-forward, and 150 nF and up
+    // saturate into none.
     parameter int T1 = 6,
-    parameter int T2 = 55,
+    parameter int T2 = 27,
     // The comparator is valid 2 cycles after cmp_en rises. Judge from 8 cycles
     // so that a reset pulse in RUN with a charged output still reads high when
     // the comparator is up to 1 us late.

@@ -73,6 +73,14 @@ def notice(row):
     return ", ".join(found)
 
 
+def farads_text(farads):
+    """A capacitance as the E6 steps write it: 1e-09 as 1n, 4.7e-06 as 4.7u."""
+    for scale, suffix in ((1e-6, "u"), (1e-9, "n"), (1e-12, "p")):
+        if farads >= scale * 0.999:
+            return f"{farads / scale:.3g}{suffix}"
+    return f"{farads:.3g}"
+
+
 def plot(rows, path):
     """Undershoot and overshoot of every case, one panel per corner."""
     import matplotlib
@@ -81,7 +89,7 @@ def plot(rows, path):
     figure, panels = plt.subplots(1, len(CORNERS), figsize=(7.5, 3.2), dpi=100, sharey=True)
     for axes, corner in zip(panels, CORNERS):
         cases = [row for row in rows if row["corner"] == corner and "undershoot_mv" in row]
-        labels = [f"{MODES[row['mode']][:3]} {row['cout']:.3g}" for row in cases]
+        labels = [f"{MODES[row['mode']]} {farads_text(row['cout'])}" for row in cases]
         places = range(len(cases))
         axes.bar([place - 0.2 for place in places], [row["undershoot_mv"] for row in cases], 0.4, label="undershoot")
         axes.bar([place + 0.2 for place in places], [row["overshoot_mv"] for row in cases], 0.4, label="overshoot")
@@ -98,7 +106,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc/results/load_steps.csv")
     parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--plot-only", action="store_true", help="redraw the plot from the recorded table")
     args = parser.parse_args()
+
+    if args.plot_only:
+        with open(args.out) as handle:
+            recorded = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        rows = [{"corner": row["corner"], "mode": int(row["mode"]), "cout": float(row["cout"]),
+                 **{name: float(row[name]) for name in FIGURES if row[name] != ""}} for row in recorded]
+        picture = Path(args.out).with_suffix(".png")
+        plot(rows, picture)
+        print(f"load_steps: redrew {picture} from {args.out}")
+        return
 
     print(f"load_steps: reading T1 and T2 from {RTL}", flush=True)
     values = mode_bounds.parameters(RTL.read_text())

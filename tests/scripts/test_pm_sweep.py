@@ -124,3 +124,36 @@ def test_band_rows_skip_a_point_without_a_value(monkeypatch):
     sweeps.append({"corner": "tt", "mode": 2, "cout": "22n", "pm_deg": ""})
     row = pm_sweep.band_rows(sweeps, COUNTS, 5, 80, ["tt"])[1]
     assert row["pm_min_deg"] == "" and row["note"]
+
+
+def recorded_table(path, modes, header="# generated for a test"):
+    """A sweep table with every capacitor, load and setting of the given modes, 50 deg each."""
+    lines = [header, "mode,cout,iload,vsel,pm_deg,ugf_hz,note"]
+    for mode in modes:
+        for cout in pm_sweep.CAPACITORS:
+            for load in pm_sweep.LOADS:
+                for setting in pm_sweep.SETTINGS:
+                    lines.append(f"{mode},{pm_sweep.spice_number(cout)},{pm_sweep.spice_number(load)},"
+                                 f"{pm_sweep.spice_number(setting)},50.0,1e5,")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_modes_keep_the_other_modes_rows(tmp_path):
+    table = recorded_table(tmp_path / "pm_sweep_tt.csv", [1, 2, 0])
+    rows, header = pm_sweep.kept_rows(table, [0, 2])
+    assert {row["mode"] for row in rows} == {1}
+    assert len(rows) == len(pm_sweep.CAPACITORS) * len(pm_sweep.LOADS) * len(pm_sweep.SETTINGS)
+    assert rows[0]["pm_deg"] == 50.0
+    assert header == "generated for a test"
+
+
+def test_modes_without_a_table_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        pm_sweep.kept_rows(tmp_path / "pm_sweep_tt.csv", [0])
+
+
+def test_modes_with_a_short_table_fail(tmp_path):
+    table = recorded_table(tmp_path / "pm_sweep_tt.csv", [0])
+    with pytest.raises(SystemExit):
+        pm_sweep.kept_rows(table, [0])
