@@ -202,7 +202,7 @@ Findings of the first cut's review
      - A short reset at the end of SENSE leaves 600 nF at about 28 mV, which then counts as medium
      - breaks mode selection near T2
      - a saturated count ends after T2 cycles, and the 1400-cycle wait stays; capacitors just above T2 can still count short after such a pulse, so the minimum RST_N low time goes into the datasheet, and feed-forward is swept up to 4.7 uF, where it holds 45 deg at tt and ss_cold and dips to 41.9 deg from 150 nF to 1 uF at ff_hot and 10 mA
-     - ``make startup-cases`` (1 us reset pulse 1.5 us before the end of a saturating SENSE at 600 nF and 1 uF, the pulse time worked out from T2 in the RTL: @@PULSE_RESULT@@); the datasheet is pending as ``datasheet``, and feed-forward above its band as ``ff_above_band``
+     - ``make startup-cases`` (1 us reset pulse 1.5 us before the end of a saturating SENSE at 600 nF and 1 uF, the pulse time worked out from T2 in the RTL: both latch none with T1 = 6 and T2 = 27, with 6.8 and 4.6 mV left when SENSE begins again); the datasheet is pending as ``datasheet``, and feed-forward above its band as ``ff_above_band``
    * - 28
      - The tail-headroom figure of ``ea`` reads device probes, which extraction renumbers
      - breaks CI once the amplifier is drawn
@@ -239,12 +239,12 @@ Findings of the third landing's review
    * - 32
      - None's bottom edge follows the amplifier's current at 10 mA (41.5 deg at 330 nF, ss_cold)
      - breaks the bands near T2
-     - a replica of 1/1200 of the pass array on GATE feeds the high and boost levels' tail, 9 to 10 uA at 10 mA and under 0.3 uA at no load, so the no-load current is unchanged
+     - a replica of 1/1200 of the pass array on GATE, 9 to 10 uA at 10 mA and under 0.3 uA at no load, mirrored 1:1.5 into the high level's tail (none mode) and 1:1 into the boost level's (feed-forward mode), so the no-load current is unchanged; the ground current at 10 mA rises by 89 to 95 uA, under 1% of the load
      - the band table: none from 150 nF at 49.7 deg and more (ss_cold); ``iq`` in every mode (107.1, 110.7 and 111.8 uA at tt, schematic)
    * - 33
      - The replica tail is a positive-feedback loop through the amplifier's source-side diode
      - costs the band edge
-     - the replica mirrors into the tail, whose current lowers the pair's output resistance, and the loop it closes lowers Re: its gain reads -0.3 to -0.4 at 10 mA and about -0.1 at 1 mA, from Re with the replica's gate held for AC and free; Re is read with the replica connected
+     - the replica mirrors into the tail, whose current lowers the pair's output resistance, and the loop it closes lowers Re: its gain read -0.3 to -0.4 at 10 mA and about -0.1 at 1 mA with the 1:1 mirror, from Re with the replica's gate held for AC and free (not run again on the 1:1.5 mirror); Re is read with the replica connected
      - ``make poles`` (the replica in place) and copies of its bench with the replica's gate held, in the notes on the compensation bands
    * - 34
      - Miller's top edge needs a larger Cc / (beta Gm), and the obvious ways break other rows
@@ -255,7 +255,7 @@ Findings of the third landing's review
      - GATE's strays decide none's edge
      - costs the band edge
      - the Miller path is opened at its GATE end (0.06 pF), the disabled feed-forward cell adds 0.02 pF, and the lag-lead is switched out at its far end
-     - ``doc/results/poles.csv``: in none mode GATE carries 0.38 to 1.15 pF over the pass array's own, up to 0.73 pF of it the replica's loop and the amplifier's output at 10 mA, so the 0.5 pF budget is met only at no load; pending as ``gate_cap``
+     - ``doc/results/poles.csv``: in none mode GATE carries 0.38 to 1.42 pF over the pass array's own, most of it at 10 mA the replica's loop and the amplifier's output devices, so the 0.5 pF budget is met only at no load at tt and ff_hot; pending as ``gate_cap``
    * - 36
      - The quiescent current leaves no room for a stronger feed-forward cell
      - breaks iq
