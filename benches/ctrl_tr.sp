@@ -7,7 +7,9 @@ ldo_ctrl start-up logic at transistor level
 * Trapezoidal runs stopped with 'timestep too small' at a clock edge at every corner. Gear with
 * 1 fF still stopped at ss_cold, and with 3 fF at ff_hot. 10 fF, about one short wire, lets every
 * corner run and only slows the cells, which have 250 ns to settle.
-.option method=gear reltol=1e-4 cshunt=1e-14
+* 1 TOhm from every node to ground, as in stb and dcreg: with T2 = 27 the synthesised netlist at tt
+* stopped at 1.63 us with 'timestep too small' at clk without it; with it tt, ss_cold and ff_hot latch Miller.
+.option method=gear reltol=1e-4 cshunt=1e-14 rshunt=1e12
 
 .include build/logic/stdcells.spice
 .include build/logic/ldo_ctrl.spice
