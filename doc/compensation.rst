@@ -138,7 +138,7 @@ The loop parameters that ``make poles`` reads from the changed circuits, over tt
      - 2.3 to 3.4 MHz
      - open
 
-The lowest gains are at ff_hot and no load, where the pass carries 34 uA and GATE sits within 0.14 V of VIN. The quiescent current at tt and no load reads @@IQ@@.
+The lowest gains are at ff_hot and no load, where the pass carries 34 uA and GATE sits within 0.14 V of VIN. The quiescent current at tt and no load reads 107.3, 110.7 and 111.8 uA in none, Miller and feed-forward mode (``iq`` in the sign-off of `.ci/run` on commit 30b8e1f, core extracted).
 
 GATE's capacitance
 ------------------

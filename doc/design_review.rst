@@ -240,7 +240,7 @@ Findings of the third landing's review
      - None's bottom edge follows the amplifier's current at 10 mA (41.5 deg at 330 nF, ss_cold)
      - breaks the bands near T2
      - a replica of 1/1200 of the pass array on GATE, 9 to 10 uA at 10 mA and under 0.3 uA at no load, mirrored 1:1.5 into the high level's tail (none mode) and 1:1 into the boost level's (feed-forward mode), so the no-load current is unchanged; the ground current at 10 mA rises by 89 to 95 uA, under 1% of the load
-     - the band table: none from 150 nF at 49.7 deg and more (ss_cold); ``iq`` in every mode (107.1, 110.7 and 111.8 uA at tt, schematic)
+     - the band table: none from 150 nF at 49.7 deg and more (ss_cold); ``iq`` in every mode (107.3, 110.7 and 111.8 uA at tt, the CI run on commit 30b8e1f)
    * - 33
      - The replica tail is a positive-feedback loop through the amplifier's source-side diode
      - costs the band edge
@@ -260,7 +260,7 @@ Findings of the third landing's review
      - The quiescent current leaves no room for a stronger feed-forward cell
      - breaks iq
      - the cell's tail stays at 11 uA; its g_ff of 0.51 to 0.68 mS comes from a pair in weak inversion and the 1:3 mirrors on both sides, and the replica's current is zero at no load
-     - ``iq`` in every mode: 111.8 uA in feed-forward mode at tt, schematic
+     - ``iq`` in every mode: 111.8 uA in feed-forward mode at tt (the CI run on commit 30b8e1f)
    * - 37
      - Miller mode's large-signal load step is slow
      - costs the domain's supply
