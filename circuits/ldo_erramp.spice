@@ -29,8 +29,9 @@ xdtb tail BST tb VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * a threshold of VIN (schematic, tt and ss_cold, 1.2 V). The 1:1.5 side moved none at 150 nF,
 * 10 mA, ss_cold from 47.7 to 51.9 deg on the schematic; the sink mirror keeps its
 * headroom at 1.14 V, ss_cold (output error -1.8 to -0.8% there).
-* The loop through the replica lowers Re rather than raising it. Its gain is -0.3 to -0.4
-* at 10 mA and about -0.1 at 1 mA, read from Re with the replica's gate held and free.
+* The loop through the replica lowers Re rather than raising it. Its gain was -0.3 to -0.4
+* at 10 mA and about -0.1 at 1 mA with the 1:1 mirror, read from Re with the replica's gate
+* held and free; it was not read again on the 1:1.5 side.
 * It stays off in Miller mode, where a 10 uA tail at 10 mA would lift Gm thirtyfold;
 * there rn is held at VSS and both tail mirrors are off.
 xrep rd GATE VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -55,7 +55,7 @@ def sweep(config, corner, mode, jobs, folder):
 
 
 def kept_rows(path, modes):
-    """The recorded table's rows of the modes not run again, and its first header line, for --modes."""
+    """The recorded table's rows of the modes not run again, and its header lines joined, for --modes."""
     if not path.exists():
         raise SystemExit(f"pm_sweep: --modes keeps the other modes from {path}, which does not exist")
     header = " / ".join(line.lstrip("# ") for line in path.read_text().splitlines() if line.startswith("#"))
