@@ -3,6 +3,10 @@ dcreg: output error at a load, supply, setting and mode
 * Give every node 1 TOhm to ground, because the idle comparator tap string in ldo_sense carries no
 * current and made the operating point singular in one mismatch sample at ss_cold.
 .option rshunt=1e12
+
+* Start the operating point from the output's target, because one mismatch sample at tt failed gmin
+* and source stepping without it. A supply ramp and 300 us of transient reach the same 0.895479 V there.
+.nodeset v(vout)={0.8 + 0.1*vsel}
 .include build/logic/stdcells.spice
 .include circuits/ldo_core.spice
 .include benches/lib/run_mode.spice
