@@ -14,6 +14,7 @@ include flow/logic.mk
 include flow/layout.mk
 include flow/layout_rules.mk
 include flow/count_map.mk
+include flow/ctrl_flow.mk
 
 # unit tests and logic benches
 test: logic

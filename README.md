@@ -102,6 +102,7 @@ Run the tests:
 | `make block-benches` | block benches at every corner, `block_benches.csv` |
 | `make crossings` | block benches at five crossings of the ranges, `crossings.csv` |
 | `make layout`, `make layout-images` | GDS of the drawn blocks in `build/layout/`, their pictures in `doc/` |
+| `make flow-rows`, `make flow-image` | the controller through the stock OpenROAD flow in `build/flow/`, its slack and violation rows on stdout, and its routed picture `doc/layout_ldo_ctrl.png` |
 
 ## Files
 
