@@ -4,6 +4,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=$root/build/flow
 results=$work/results/ihp-sg13g2/ldo_ctrl/base
 platform=$FLOW_HOME/platforms/ihp-sg13g2
