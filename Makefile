@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
 export TMPDIR := /tmp
 
-.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings poles load-steps clean
+.PHONY: all test signoff startup-tt startup-cases block-benches pm-sweep bands crossings poles load-steps datasheet-curves clean
 
 all: logic layout
 
@@ -54,6 +54,11 @@ poles: logic
 load-steps: all
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/load_steps.py --out doc/results/load_steps.csv -j 3
+
+# datasheet curves of phase margin, supply rejection and start-up, recorded
+datasheet-curves: all
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/datasheet_curves.py -j 2
 
 # block benches at the crossings of the specification's ranges, recorded
 crossings: all

@@ -99,6 +99,7 @@ Run the tests:
 | `make poles` | loop parameters at each mode and load for the notes on the band edges, `poles.csv` |
 | `make startup-cases` | start-up with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, `startup_cases.csv` |
 | `make load-steps` | the specification's load step (0.1 to 10 mA with 1 us edges, and back) in each mode at the smallest and largest capacitor it takes, at tt, ss_cold and ff_hot, `load_steps.csv` and `.png` |
+| `make datasheet-curves` | worst phase margin against capacitance from the band table, supply rejection from 10 Hz to 100 MHz at three corners and the co-simulated start-up at 1 nF and 100 nF (tt), `phase_margin`, `psrr_sweep` and `startup_curves` as `.csv`, and `phase_margin.png`, `psrr.png` and `startup.png` |
 | `make block-benches` | block benches at every corner, `block_benches.csv` |
 | `make crossings` | block benches at five crossings of the ranges, `crossings.csv` |
 | `make layout`, `make layout-images` | GDS of the drawn blocks in `build/layout/`, their pictures in `doc/` |
