@@ -4,9 +4,11 @@ dcreg: output error at a load, supply, setting and mode
 * current and made the operating point singular in one mismatch sample at ss_cold.
 .option rshunt=1e12
 
-* Start the operating point from the output's target, because one mismatch sample at tt failed gmin
-* and source stepping without it. A supply ramp and 300 us of transient reach the same 0.895479 V there.
-.nodeset v(vout)={0.8 + 0.1*vsel}
+* Solve with KLU, because with Sparse two mismatch samples failed gmin and source stepping (tt and
+* ss_cold, feed-forward mode, 1.32 V, 0.9 V) and ngspice's transient fallback then stalled or stopped
+* unsettled. KLU solves both, to the values that a supply sweep from 0 V also reaches.
+.option klu
+
 .include build/logic/stdcells.spice
 .include circuits/ldo_core.spice
 .include benches/lib/run_mode.spice
