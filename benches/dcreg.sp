@@ -4,10 +4,10 @@ dcreg: output error at a load, supply, setting and mode
 * current and made the operating point singular in one mismatch sample at ss_cold.
 .option rshunt=1e12
 
-* Solve with KLU, because with Sparse two mismatch samples failed gmin and source stepping (tt and
-* ss_cold, feed-forward mode, 1.32 V, 0.9 V) and ngspice's transient fallback then stalled or stopped
-* unsettled. KLU solves both, to the values that a supply sweep from 0 V also reaches.
-.option klu
+* Start the operating point with gmin stepping, skipping the plain Newton try, because one mismatch
+* sample at tt (feed-forward mode, 1.32 V, 0.9 V, no load) otherwise failed gmin and source stepping,
+* and ngspice's transient fallback then ran past the time-out.
+.option noopiter
 
 .include build/logic/stdcells.spice
 .include circuits/ldo_core.spice

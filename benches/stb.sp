@@ -41,9 +41,9 @@ xcout vout 0 bench_cout cout={cout}
 * source stepping twice and ran past the time-out. At 1e-12 S it moves no margin.
 .option rshunt=1e12
 
-* Solve with KLU, because with Sparse the operating point at ss_cold, 4.7 uF and 1 mA failed gmin and
-* source stepping and came from ngspice's transient fallback, which may leave a node unsettled.
-.option klu
+* Start the operating point with gmin stepping, skipping the plain Newton try, because at ss_cold,
+* 4.7 uF and 1 mA it otherwise came from ngspice's transient fallback, which may leave a node unsettled.
+.option noopiter
 
 .control
 set num_threads=1
