@@ -50,8 +50,25 @@ $(LOGIC_BUILD)/%_gate.vvp: tests/logic/%.sv $(LOGIC_BUILD)/ldo_ctrl.v
 	$(LOGIC_IVERILOG) -o $@ -s $* $(LOGIC_BUILD)/ldo_ctrl.v $< $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
 	@test -f $@
 
+# The state machine's bench runs around the analog core's real-number model, with parameters from
+# scripts/model_bench.py at tt, so it is given the tt supply, reference and source resistance.
+CORE_MODEL := model/ldo_model.sv
+CORE_ARGS := +params=tests/cases/model_params_tt.txt +vdd=1.2 +vref=0.7 +supply_r=0.5
+BENCH_ARGS := +cases=tests/cases/ctrl_cases.txt $(CORE_ARGS)
+
+$(LOGIC_BUILD)/tb_ldo_ctrl_rtl.vvp: tests/logic/tb_ldo_ctrl.sv rtl/ldo_ctrl.sv $(CORE_MODEL)
+	@mkdir -p $(LOGIC_BUILD)
+	@rm -f $@
+	$(LOGIC_IVERILOG) -o $@ -s tb_ldo_ctrl rtl/ldo_ctrl.sv $(CORE_MODEL) $< $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
+	@test -f $@
+
+$(LOGIC_BUILD)/tb_ldo_ctrl_gate.vvp: tests/logic/tb_ldo_ctrl.sv $(LOGIC_BUILD)/ldo_ctrl.v $(CORE_MODEL)
+	@rm -f $@
+	$(LOGIC_IVERILOG) -o $@ -s tb_ldo_ctrl $(LOGIC_BUILD)/ldo_ctrl.v $(CORE_MODEL) $< $(LOGIC_MODELS) 2>&1 | { grep -v "sorry: ifnone" || true; }
+	@test -f $@
+
 logic-bench: $(LOGIC_BUILD)/tb_ldo_ctrl_rtl.vvp
-	vvp -n $< +cases=tests/cases/ctrl_cases.txt | tee $(LOGIC_BUILD)/bench_rtl.log
+	vvp -n $< $(BENCH_ARGS) | tee $(LOGIC_BUILD)/bench_rtl.log
 	@grep -q "^misses = 0$$" $(LOGIC_BUILD)/bench_rtl.log
 	@grep -q "^[0-9]* passed, 0 failed$$" $(LOGIC_BUILD)/bench_rtl.log
 
@@ -64,7 +81,7 @@ logic-netlist-test:
 
 logic-test: logic logic-netlist-test logic-bench logic-reset $(LOGIC_BUILD)/tb_ldo_ctrl_gate.vvp $(LOGIC_BUILD)/tb_ldo_ctrl_reset_gate.vvp
 	@echo "logic-test: gate-level netlist"
-	vvp -n $(LOGIC_BUILD)/tb_ldo_ctrl_gate.vvp +cases=tests/cases/ctrl_cases.txt | tee $(LOGIC_BUILD)/bench_gate.log
+	vvp -n $(LOGIC_BUILD)/tb_ldo_ctrl_gate.vvp $(BENCH_ARGS) | tee $(LOGIC_BUILD)/bench_gate.log
 	vvp -n $(LOGIC_BUILD)/tb_ldo_ctrl_reset_gate.vvp | tee $(LOGIC_BUILD)/reset_gate.log
 	@grep -q "^misses = 0$$" $(LOGIC_BUILD)/bench_gate.log
 	@grep -q "^[0-9]* passed, 0 failed$$" $(LOGIC_BUILD)/bench_gate.log
@@ -75,7 +92,7 @@ logic-test: logic logic-netlist-test logic-bench logic-reset $(LOGIC_BUILD)/tb_l
 # A miss is printed as a figure, not turned into an error, so that the row reports it. Only a run that
 # cannot start or finish makes the target fail.
 logic-rows: $(LOGIC_BUILD)/tb_ldo_ctrl_rtl.vvp $(LOGIC_BUILD)/tb_ldo_ctrl_reset_rtl.vvp
-	@vvp -n $(LOGIC_BUILD)/tb_ldo_ctrl_rtl.vvp +cases=tests/cases/ctrl_cases.txt > $(LOGIC_BUILD)/rows_bench.log
+	@vvp -n $(LOGIC_BUILD)/tb_ldo_ctrl_rtl.vvp $(BENCH_ARGS) > $(LOGIC_BUILD)/rows_bench.log
 	@vvp -n $(LOGIC_BUILD)/tb_ldo_ctrl_reset_rtl.vvp > $(LOGIC_BUILD)/rows_reset.log
 	@grep "^misses = [0-9]*$$" $(LOGIC_BUILD)/rows_bench.log
 	@grep "^unknown_outputs = [0-9]*$$" $(LOGIC_BUILD)/rows_reset.log

@@ -5,18 +5,11 @@
 module tb_ldo_ctrl;
 
     localparam real CLOCK_NS = 250.0;
-    localparam real STEP_NS = 5.0;
-    localparam real SOURCE_A = 1e-3;
-    localparam real THRESHOLD_V = 0.05;
-    localparam real DISCHARGE_LIMIT_A = 2e-3;
-    localparam real DISCHARGE_OHM = 25.0;
-    localparam real SETTING_V = 0.9;
-    localparam real PASS_LIMIT_A = 30e-3;
     localparam real TIMEOUT_NS = 6e6;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic cmp = 1'b0;
+    logic cmp;
     logic cmp_en, dis, sense_en, loop_en, boost, hi, miller_en, ff_en;
     logic miller_clr, miller_short, minp_hi, ss_done, ready;
     logic [1:0] mode;
@@ -25,31 +18,29 @@ module tb_ldo_ctrl;
 
     always #(CLOCK_NS / 2) clk = ~clk;
 
-    // Sense path model
-    real vout = 0.0;
-    real cap = 1e-9;
-    real t_cmp = 100.0;
-    real armed_at = 0.0;
-    logic source_off = 1'b0;
-    logic cmp_target = 1'b0;
+    // Analog core, the real-number model at the parameter file's corner
+    real vdd, supply_r, vin, vref, iload, cout, vout, gate, iin;
+    logic vsel = 1'b1;
+    logic core_cmp;
+    real t_cmp = 0.0;
 
-    always @(posedge cmp_en) armed_at = $realtime;
+    ldo_model core (.vin, .vref, .iload, .cout, .vsel, .cmp_en, .dis, .sense_en, .loop_en, .boost, .hi, .miller_en,
+                    .ff_en, .miller_clr, .miller_short, .minp_hi, .ss_done, .vout, .gate, .cmp(core_cmp), .iin);
 
-    always #(STEP_NS) begin
-        real current;
-        current = 0.0;
-        if (sense_en === 1'b1 && !source_off) current = current + SOURCE_A;
-        if (dis === 1'b1) current = current - ((vout / DISCHARGE_OHM < DISCHARGE_LIMIT_A) ? vout / DISCHARGE_OHM : DISCHARGE_LIMIT_A);
-        if (loop_en === 1'b1 && vout < SETTING_V)
-            current = current + (((SETTING_V - vout) / 1.0 < PASS_LIMIT_A) ? (SETTING_V - vout) / 1.0 : PASS_LIMIT_A);
-        vout = vout + current * STEP_NS * 1e-9 / cap;
-
-        cmp_target = (cmp_en === 1'b1) && ($realtime - armed_at >= 2 * CLOCK_NS) && (vout > THRESHOLD_V);
-        if (dis === 1'b1) source_off = 1'b0;
-        else if (cmp === 1'b1) source_off = 1'b1;
+    initial begin
+        if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "no +vdd");
+        if (!$value$plusargs("vref=%f", vref)) $fatal(1, "no +vref");
+        if (!$value$plusargs("supply_r=%f", supply_r)) $fatal(1, "no +supply_r");
+        vin = vdd;
+        iload = 0.0;
+        cout = 1e-9;
     end
 
-    always @(cmp_target) cmp <= #(t_cmp) cmp_target;
+    // Supply through its source resistance
+    always #(core.STEP_NS) vin = vdd - supply_r * iin;
+
+    // Comparator made late by the case's extra delay
+    always @(core_cmp) cmp <= #(t_cmp) core_cmp;
 
     // Case bookkeeping
     real released_at = 0.0;
@@ -111,9 +102,9 @@ module tb_ldo_ctrl;
 
             // Hold reset with the output at its starting level
             rst_n = 1'b0;
-            cap = case_cap;
+            cout = case_cap;
             t_cmp = case_t_cmp;
-            vout = v_start;
+            core.preset(v_start);
             gated_edges = 0;
             latched_at = 0.0;
             #(2000.0);
