@@ -59,5 +59,14 @@ load-steps: all
 crossings: all
 	$(PYTHON) scripts/block_benches.py --crossings --out doc/results/crossings.csv -j 3
 
+# the real-number model's 4.7 uF start-up under load at three corners, and its capacitor sweep at tt, recorded
+.PHONY: model-startup model-sweep
+model-startup: all
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/model_records.py startup -j 2
+
+model-sweep: all
+	$(PYTHON) scripts/model_records.py sweep -j 2
+
 clean:
 	rm -rf build
