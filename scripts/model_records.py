@@ -50,7 +50,12 @@ def parameters(corner):
 
 
 def row_of(figures, names):
-    return {name: figures.get(name, "") for name in names}
+    """The figures of a row, with the count and mode as integers and a missing figure empty."""
+    row = {name: figures.get(name, "") for name in names}
+    for name in ("count", "mode"):
+        if name in row and row[name] != "":
+            row[name] = int(row[name])
+    return row
 
 
 def startups(image, params, jobs):

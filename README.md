@@ -55,14 +55,14 @@ The last whole run of `.ci/run`, on commit 30b8e1f in a clean clone with an empt
 | Decision time | at most 25 us | 3.25 to 16.25 | 3.25 to 16.25 | 3.25 to 16.25 | met, core extracted |
 | Settling within 4% at 0.9 V, 1 nF and 100 nF | at most 60 us | 27.9 to 32.5 | 31.8 to 36.6 | 24.3 to 28.8 | met, core extracted |
 | Settling within 4%, both settings | at most 60 us | 27.8 to 32.5 | | | met, core extracted |
-| Settling with 4.7 uF (model) | at most 500 us | | | | not built |
+| Settling with 4.7 uF (model) | at most 500 us | 57.8 | 74.1 | 40.8 | met, model |
 | Supply rejection at DC | at least 36 dB | 42.1 | 42.3 | 40.7 | met, core extracted |
 | Supply rejection at 100 kHz | at least 20 dB | 30.6 | 36.7 | 26.0 | met, core extracted |
 | Supply rejection at 1 MHz (stretch) | at least 10 dB | 23.1 | 23.6 | 22.5 | met, core extracted |
 | Quiescent current, each mode | at most 120 uA | 92.5 to 112.2 | | | met, core extracted |
 | Error amplifier tail margin | at least 0 mV | | 259.0 | | met, amplifier extracted |
 | Load-step undershoot (stretch) | at most 120 mV | 28.1 | 24.7 | 90.2 | met, core extracted |
-| Model against transistors | at most 25% | | | | not built |
+| Model against transistors | at most 25% | 0.7 | | | met, model |
 | State-machine testbench misses | 0 | 0 | | | met, RTL |
 | Unknown outputs after reset | 0 | 0 | | | met, RTL |
 | Flow slack and violations | | | | | not built |
@@ -70,6 +70,8 @@ The last whole run of `.ci/run`, on commit 30b8e1f in a clean clone with an empt
 | Mode latched by the controller's transistor netlist for a count at 1 nF | Miller | Miller | Miller | Miller | met, schematic |
 
 The same run signs off each drawn block alone (SIGNOFF PASS for all three: DRC, LVS, extraction and the block's row on its extracted netlist): the feed-forward cell's phase margin at 100 nF reads 52.8 to 77.5 deg at tt, 47.1 to 79.6 at ss_cold and 56.8 to 82.8 at ff_hot, the Miller path's at 1 nF 50.8 to 74.2, 50.3 to 74.2 and 55.5 to 71.5, and the amplifier's tail margin 259.0 mV at ss_cold. A slip in the divider (units a tenth of their length) is planted as a fault in `signoff/ldo.toml` and caught by the quiescent-current row.
+
+The two model rows are not from a whole CI run. They come from the model bench at each corner on commit 9797a28, whose 4.7 uF start-up and load step are described in `doc/model.rst`.
 
 With only the domain's 1 nF, the 10 mA load that the start-up bench applies after READY (1 us edge) pulls the output down by 410 to 516 mV, against 32 to 68 mV with 100 nF (`load_drop_mv` in the same run's start-up logs). The specification sets no limit there, so a domain that steps its load this fast needs more than the 1 nF decap.
 
@@ -101,6 +103,7 @@ Run the tests:
 | `make load-steps` | the specification's load step (0.1 to 10 mA with 1 us edges, and back) in each mode at the smallest and largest capacitor it takes, at tt, ss_cold and ff_hot, `load_steps.csv` and `.png` |
 | `make block-benches` | block benches at every corner, `block_benches.csv` |
 | `make crossings` | block benches at five crossings of the ranges, `crossings.csv` |
+| `make model-startup`, `make model-sweep` | the real-number model's 4.7 uF start-up with 0 to 10 mA at three corners, `model_startup.csv` and `model_startup_4u7.png`, and its count, mode, settling and load step from 10 to 220 nF at tt, `model_sweep.csv` |
 | `make layout`, `make layout-images` | GDS of the drawn blocks in `build/layout/`, their pictures in `doc/` |
 
 ## Files
@@ -113,6 +116,7 @@ Run the tests:
 | `scripts/` | SPICE netlist writer for the synthesised logic, mode boundaries read from the RTL's thresholds (`mode_bounds.py`), the configuration and `signoff sim` helper of the recording scripts (`signoff_runs.py`), phase-margin sweep and band table, count map, loop parameters, load steps, start-up cases, block benches, layout rule check, per-corner table of a sign-off run |
 | `benches/` | ngspice decks, one for each specification row and each block check; `benches/lib/` holds the bench sources and the controller's co-simulation wrapper |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `model/` | real-number model of the analog core and its testbench (`doc/model.rst`) |
 | `tests/` | script tests, logic testbenches, test cases |
 | `layout/` | the drawing script of the error amplifier, feed-forward cell and Miller path |
 | `doc/` | design review, design failures, notes on the compensation bands (`compensation.rst`), recorded results, layout pictures |
