@@ -158,5 +158,5 @@ The model of the analog core (``doc/model.rst``) met these failures while it was
 2. The feed-forward cell's limits were first read against its current at rest. Each large step follows the return of the one before by 3 us, whose tail was still about 3 uA, so the sourced limit read 8% high on a synthetic trace of known answer. Each step is now read against the current just before it.
 3. A parameter file with a name missing printed the model's error and then hung. The testbench's clock took its half-period from the clock frequency before the plusargs had set it, which is a zero delay at time 0, so ``$fatal`` never ended the run. The clock now starts once the plusargs are read, and a test plants a missing, an unknown and a garbled parameter.
 4. With a 1 ns step the model took 30 s for each millisecond of a 4.7 uF start-up, which put the state machine's bench, with two warm restarts of 4.7 uF, near its 5-minute budget. The step is 2 ns, the disabled amplifier's pull-up on GATE is integrated exactly, and the loop's blocks are skipped while LOOP_EN is low. A millisecond now takes about 18 s, the bench 73 s, and the figures moved by under 0.2 mV and 0.01 us.
-5. The transistor load step (``benches/loadstep.sp``) took 11.6 minutes of CPU at tt for 49707 time points, most of them on the ripple's 2 ns edges. KLU ran it in 10 minutes and moved the undershoot from 36.84 to 37.05 mV, so the model bench runs the deck as the sign-off's own bench does and starts it first, beside the block runs.
+5. The transistor load step (``benches/loadstep.sp``) took 11.6 minutes of CPU at tt for 49707 time points, most of them on the ripple's 2 ns edges, and the model bench's run at tt took 15 minutes on a loaded machine, at its budget. KLU ran the deck in 10 minutes and moved the undershoot from 36.84 to 37.05 mV, so it was not taken. The bench now stops the deck 10 us after the step, where the output has long recovered, and starts it first, beside the block runs. The undershoot stayed at 36.84 mV and the run at tt took 8 minutes.
 6. In a ``.control`` loop, ``pass_dc_$drop.txt`` was read as the variable ``drop.txt`` and the sweep wrote no file. The sweep now appends every drop to one file, with the drop in a column of its own.

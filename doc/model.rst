@@ -152,7 +152,7 @@ Run the bench at one corner while you work:
 
     signoff sim signoff/ldo.toml model --corner tt
 
-It prints ``settle_us``, ``model_undershoot_mv`` and, at tt only, ``transistor_undershoot_mv`` and ``undershoot_error_pct``, and leaves the decks, their logs, ``model_params.txt`` and the start-up's trace (``startup_4u7.csv``) in ``build/signoff/.../spec/model/CORNER``. At tt the transistor load step sets the run's length, about 7 minutes, and the other corners take about 2 minutes.
+It prints ``settle_us``, ``model_undershoot_mv`` and, at tt only, ``transistor_undershoot_mv`` and ``undershoot_error_pct``, and leaves the decks, their logs, ``model_params.txt`` and the start-up's trace (``startup_4u7.csv``) in ``build/signoff/.../spec/model/CORNER``. At tt the transistor load step sets the run's length, 7 to 8 minutes, and the other corners take about 2 minutes.
 
 The model testbench ``model/tb_ldo_model.sv`` runs one case from plusargs (``+case=startup`` or ``+case=loadstep``, with ``+params``, ``+vdd``, ``+vref``, ``+fclk``, ``+supply_r``, ``+cout``, ``+load``, ``+vsel`` and ``+stop_us``). It releases RST_N at 2 us, feeds VIN through the bench supply's 0.5 Ohm, and lets the domain draw its load from LOOP_EN on. It prints the count, mode, decision time, READY time and settling time, and for a load step the undershoot below the mean of the 3 us before the step.
 
@@ -161,7 +161,7 @@ The state machine's testbench (``make logic-bench``, and ``logic-rows`` for the 
 Figures
 -------
 
-The figures below are from the model bench at each corner on commit 9797a28, run by ``signoff run`` on a configuration that held the two rows alone (1033 s for the three corners). That commit ran the transistor load step to 30 us. Stopped at 15 us (commit d3ffdd4), it gave the same 36.84 mV in 7 minutes instead of about 12.
+The figures below are from the model bench at each corner on commit 9797a28, run by ``signoff run`` on a configuration that held the two rows alone (1033 s for the three corners). That commit ran the transistor load step to 30 us. Stopped at 15 us, as the bench now runs it, the same figures came out at tt on commit 2aa5832 (``signoff sim signoff/ldo.toml model --corner tt``, 8 minutes against 15 before, on a loaded machine).
 
 .. list-table::
    :header-rows: 1
