@@ -57,9 +57,10 @@ load-steps: all
 	$(PYTHON) scripts/load_steps.py --out doc/results/load_steps.csv -j 3
 
 # datasheet curves of phase margin, supply rejection and start-up, recorded
+# The 4.7 uF start-up panel takes the model's trace: MODEL_TRACE=build/model_records/startup_4u7_tt.txt after make model-startup.
 datasheet-curves: all
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/datasheet_curves.py -j 2
+	$(PYTHON) scripts/datasheet_curves.py -j 2 $(if $(MODEL_TRACE),--model-trace $(MODEL_TRACE))
 
 # block benches at the crossings of the specification's ranges, recorded
 crossings: all

@@ -127,6 +127,17 @@ def plot(trace, path):
     print(f"model_records: wrote {path}", flush=True)
 
 
+def datasheet_trace(trace, path, mode):
+    """The tt start-up trace in the datasheet curves' format: seconds from RST_N release, VOUT, READY at 1.2 V, MODE."""
+    with open(trace) as handle:
+        rows = list(csv.DictReader(handle))
+    lines = ["time vout ready mode"]
+    for row in rows:
+        lines.append(f"{(float(row['time_us']) - 2.0) * 1e-6:.9e} {row['vout']} {1.2 * int(row['ready']):.1f} {mode}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"model_records: wrote {path}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("what", choices=["startup", "sweep"])
@@ -146,6 +157,8 @@ def main():
                         "4.7 uF start-up at 0.9 V, the load drawn from LOOP_EN on, parameters from block runs at "
                         "each corner; times from RST_N release")
             plot(FOLDER / "startup_4u7_tt.csv", "doc/results/model_startup_4u7.png")
+            latched = next(row["mode"] for row in rows if (row["corner"], row["load_ma"]) == ("tt", 0))
+            datasheet_trace(FOLDER / "startup_4u7_tt.csv", FOLDER / "startup_4u7_tt.txt", latched)
         else:
             rows = sweep(image, params["tt"], args.jobs)
             write_table("doc/results/model_sweep.csv", rows,
