@@ -143,6 +143,8 @@ The fourth design changed the three blocks at the causes that the review of the 
 5. Miller mode's load step. The low level's 0.5 uA slews Cc of 60 pF at about 8 mV/us, so a 0.1 to 10 mA step in Miller mode leaves 231 to 287 mV of undershoot and 32 to 45 us outside 4% at 1 and 15 nF (``make load-steps``, tt, ss_cold and ff_hot). A larger low-level current raises the output error through the mirrors' offset, and the load-tracking tail in Miller mode would raise Gm about thirtyfold at 10 mA, past Miller's top edge. No slew boost was built, so the figure stands in the notes on the compensation bands.
 6. The short warm restart with 4.7 uF (``make startup-cases``, ``warm_4u7_short``). It first ran with the start-up bench's ripple window and 10 mA load at their default time of 54 us, inside the discharge wait, so the load pulled 4.7 uF below ground through the discharge devices (-134 mV when SENSE began) and the case latched none at 421 us from a start that it did not mean. The case now sets the window past the run's end. Run so, SENSE had not begun by the run's end at 480 us, because without the load the discharge from 80 mV to the comparator's 50 mV is slower; the case stays without a value until it runs longer.
 7. The controller at transistor level (``ctrl_tr``, ``ctrl_latch`` row). With T2 = 27 the synthesised netlist, run at tt in the sign-off of ``.ci/run`` on commit 30b8e1f, stopped at 1.63 us with 'timestep too small' at the clock node. The bench now puts 1 TOhm from every node to ground, as ``stb`` and ``dcreg`` do, and latches Miller at tt, ss_cold and ff_hot (``signoff sim``, one run each). The same CI run also lost one of 2160 output-error runs (tt, feed-forward mode, 1.32 V, sample 13) to the bench's 2-minute time-out while two start-up cases ran on the same machine beside it. The next CI run, on a quiet machine, lost the same run again, so the cause was the operating point and not the load: in that sample gmin and source stepping fail, and the transient operating point that ngspice falls back to does not finish. A ``.nodeset`` of the output's target first fixed that sample (0.895479 V, -0.50%, the value that a 20 us supply ramp and 300 us of transient reach), but in the CI run on commit b6cf668 it sent another sample (ss_cold, feed-forward mode, 1.32 V, 0.9 V, 1 mA, sample 14) into the transient fallback, which stopped after its 10 us unsettled at -5.55% and failed the output-error row. Run alone, both samples converge when the operating point skips the plain Newton try and starts with gmin stepping (``.option noopiter``): -0.502% and +0.008%, the latter equal to a converged run without the nodeset and to a supply sweep from 0 V. ngspice's KLU solver also solved both, but left 8 of the 1440 runs at ss_cold and ff_hot without an operating point (``signoff sim``, all at ss_cold, modes none and feed-forward). With ``noopiter`` those 8, the two samples above and 36 other runs drawn from the three corners all converge, the 36 to within 0.001% of their earlier values, so the bench uses ``noopiter``. A longer transient fallback (1 ms) did not help, because the failed stepping leaves NaN in the bias mirrors from which it starts. The same CI run also lost the load step at ss_cold to its 15-minute time-out, with the tt and ff_hot runs finishing at 14.5 minutes while two other workers ran on the machine. Run alone with KLU, the load step at tt took 9.8 minutes (37.05 mV against 36.84 with Sparse), so the bench uses KLU and its time-out is 25 minutes. The loop-gain bench's one operating point from the transient fallback (ss_cold, 4.7 uF, 1 mA) converges with ``noopiter`` (88.9 deg against 89.3), so it uses ``noopiter`` as well.
+8. CI time. The whole ``.ci/run`` on commit 713dff7 ended green but took 3865 s on 8 cores, over the 60 minutes it should stay under. The sign-off's spec group took 3182 s, of which the 2160 output-error operating points took about 31 minutes, each run loading the models anew, and the three faults took 402 s. It stays on the pending list as ``ci_time``.
+
 
 Kit rule deck
 -------------
@@ -158,5 +160,5 @@ The model of the analog core (``doc/model.rst``) met these failures while it was
 2. The feed-forward cell's limits were first read against its current at rest. Each large step follows the return of the one before by 3 us, whose tail was still about 3 uA, so the sourced limit read 8% high on a synthetic trace of known answer. Each step is now read against the current just before it.
 3. A parameter file with a name missing printed the model's error and then hung. The testbench's clock took its half-period from the clock frequency before the plusargs had set it, which is a zero delay at time 0, so ``$fatal`` never ended the run. The clock now starts once the plusargs are read, and a test plants a missing, an unknown and a garbled parameter.
 4. With a 1 ns step the model took 30 s for each millisecond of a 4.7 uF start-up, which put the state machine's bench, with two warm restarts of 4.7 uF, near its 5-minute budget. The step is 2 ns, the disabled amplifier's pull-up on GATE is integrated exactly, and the loop's blocks are skipped while LOOP_EN is low. A millisecond now takes about 18 s, the bench 73 s, and the figures moved by under 0.2 mV and 0.01 us.
-5. The transistor load step (``benches/loadstep.sp``) took 11.6 minutes of CPU at tt for 49707 time points, most of them on the ripple's 2 ns edges, and the model bench's run at tt took 15 minutes on a loaded machine, at its budget. KLU ran the deck in 10 minutes and moved the undershoot from 36.84 to 37.05 mV, so it was not taken. The bench now stops the deck 10 us after the step, where the output has long recovered, and starts it first, beside the block runs. The undershoot stayed at 36.84 mV and the run at tt took 8 minutes.
+5. The transistor load step (``benches/loadstep.sp``) took 11.6 minutes of CPU at tt for 49707 time points, most of them on the ripple's 2 ns edges, and the model bench's run at tt took 15 minutes on a loaded machine, at its budget. KLU ran the deck in 10 minutes and moved the undershoot from 36.84 to 37.05 mV, so it was not taken. The bench now stops the deck 10 us after the step, where the output has long recovered, and starts it first, beside the block runs. The undershoot stayed at 36.84 mV and the run at tt took 8 minutes. The load-step bench later took KLU for its own time-out ("Compensation bands, the fourth design", item 7), so the model bench's transistor run uses KLU too; in the CI run on commit 713dff7 the transistors read 37.0 mV and the model agreement 1.25%.
 6. In a ``.control`` loop, ``pass_dc_$drop.txt`` was read as the variable ``drop.txt`` and the sweep wrote no file. The sweep now appends every drop to one file, with the drop in a column of its own.
