@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import model_fit
+import sim_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -442,10 +443,10 @@ def output_network():
 
 
 def spice_value(text):
-    match = re.fullmatch(r"([0-9.]+)([fpnum]?)", text)
-    if not match:
-        raise BenchError(f"not a SPICE number: {text}")
-    return float(match[1]) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2]]
+    try:
+        return sim_lines.spice_number(text)
+    except ValueError:
+        raise BenchError(f"not a SPICE number: {text}") from None
 
 
 def measure_blocks(env, folder):
