@@ -3,7 +3,7 @@ Real-number model of the analog core
 
 ``model/ldo_model.sv`` stands for the analog core in Icarus Verilog (``iverilog -g2012``). It is a timed real-number model: every signal between the blocks is a ``real`` that one ``always`` block advances on a fixed step of 2 ns, and each block is written as the equation below. The start-up controller ``rtl/ldo_ctrl.sv`` drives it unchanged, with the kit's cell model of ``sg13g2_lgcp_1``, so the count, the latched mode and every enable come from the model's own sense path. Its parameters are measured at the corner in question on the same netlists that the sign-off simulates, and the model reads them at run time, so the model holds no value of a block.
 
-The sign-off runs it as the command bench ``model`` in ``signoff/ldo.toml`` (``scripts/model_bench.py``). At each corner the bench simulates the blocks, writes the parameter file, and runs the model through a 4.7 uF start-up. At tt it also runs the transistor load step of ``benches/loadstep.sp`` beside the block runs, stopped 10 us after the step, and compares the two undershoots.
+The sign-off runs it as the command bench ``model`` in ``signoff/ldo.toml`` (``scripts/model_bench.py``). At each corner the bench simulates the blocks, writes the parameter file, and runs the model through a 4.7 uF start-up. At tt it also runs the transistor load step of ``benches/loadstep.sp`` beside the block runs and compares the two undershoots.
 
 Ports
 -----

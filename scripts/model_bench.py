@@ -46,7 +46,6 @@ STEP_TO = 10e-3
 STEP_AT_US = 150.0
 STEP_WINDOW_US = 25.0
 RIPPLE = 0.01
-TRANSISTOR_STOP = "15u"
 
 LEVELS = ["low", "boost", "high", "high_boost"]
 MODES = ["none", "miller", "ff"]
@@ -600,12 +599,7 @@ def model_figures(output, returncode):
 # Transistor load step
 
 def loadstep_deck(env, folder):
-    """benches/loadstep.sp with the corner's header and netlist, its own files made absolute, and a shorter run.
-
-    The undershoot's lowest point comes 1.1 us after the step begins and the output is back within 1 mV of its
-    loaded level 6 us later, so the run stops 10 us after the step, which halves its time. The load-regulation
-    figure, which needs the end of the full run, is left out.
-    """
+    """benches/loadstep.sp with the corner's header and netlist, and its own files made absolute."""
     lines = LOADSTEP.read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -614,16 +608,6 @@ def loadstep_deck(env, folder):
             line = f".include {ROOT / match[1]}"
         body.append(line)
     text = "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}", *body]) + "\n"
-    edits = [("tran 5n 30u\n", f"tran 5n {TRANSISTOR_STOP}\n"),
-             ("meas tran low_v min v(vout) from=5u to=30u\n",
-              f"meas tran low_v min v(vout) from=5u to={TRANSISTOR_STOP}\n"),
-             ("meas tran after_v avg v(vout) from=25u to=30u\n", ""),
-             ("let load_reg = 1000*(before_v - after_v)\n", ""),
-             ('echo "load_regulation_mv = $&load_reg"\n', "")]
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise BenchError(f"benches/loadstep.sp has changed: no single {old.strip()!r}")
-        text = text.replace(old, new)
     deck = folder / "transistor_loadstep.sp"
     deck.write_text(text)
     return deck
