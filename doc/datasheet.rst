@@ -171,7 +171,7 @@ If you release RST_N with the output still charged, the regulator restarts by it
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on commit 713dff7, in a clean clone with an empty HOME on 2026-12-25. "Core extracted" means the error amplifier, the feed-forward cell and the Miller path simulated from their extracted layout (capacitance only) and every other block from its schematic, "model" the real-number model with parameters from block runs at that corner, and "routed" the controller after the stock OpenROAD flow, timed at the slow and the fast Liberty corner. The controller's slack rows have no process corner and are given under tt. Each cell gives the least and greatest value at that corner over the row's conditions. The last two rows are the project's own limits, the others the specification's.
+Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59, in a clean clone with an empty HOME on 2026-12-25. "Core extracted" means the error amplifier, the feed-forward cell and the Miller path simulated from their extracted layout (capacitance only) and every other block from its schematic, "model" the real-number model with parameters from block runs at that corner, and "routed" the controller after the stock OpenROAD flow, timed at the slow and the fast Liberty corner. The controller's slack rows have no process corner and are given under tt. Each cell gives the least and greatest value at that corner over the row's conditions. The last two rows are the project's own limits, the others the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -257,13 +257,13 @@ Every figure below comes from the sign-off run of ``.ci/run`` on commit 713dff7,
      - amplifier extracted
    * - Undershoot, 0.1 to 10 mA in 1 us, 100 nF (stretch)
      - at most 120 mV
-     - 37.0 mV
-     - 30.1 mV
-     - 49.3 mV
+     - 37.2 mV
+     - 30.2 mV
+     - 49.1 mV
      - core extracted
    * - Model against transistors, that undershoot
      - within 25%
-     - 1.25%
+     - 1.56%
      -
      -
      - model and core extracted

@@ -161,7 +161,7 @@ The state machine's testbench (``make logic-bench``, and ``logic-rows`` for the 
 Figures
 -------
 
-The figures below are from the model bench at each corner on commit 9797a28, run by ``signoff run`` on a configuration that held the two rows alone (1033 s for the three corners). That commit ran the transistor load step to 30 us. Stopped at 15 us, as the bench now runs it, the same figures came out at tt on commit 2aa5832 (``signoff sim signoff/ldo.toml model --corner tt``, 8 minutes against 15 before, on a loaded machine).
+The figures below are from the model bench at each corner in the sign-off run of ``.ci/run`` on commit 0862c59 (clean clone, empty HOME). There the transistor load step runs to 15 us with the supply ripple from 2 us, and the bench took 258 s at tt.
 
 .. list-table::
    :header-rows: 1
@@ -183,12 +183,12 @@ The figures below are from the model bench at each corner on commit 9797a28, run
      - 48.84 mV
    * - Transistor undershoot, the same step (``benches/loadstep.sp``)
      -
-     - 36.84 mV
+     - 37.17 mV
      -
      -
    * - Model against transistors (``undershoot_error_pct``)
      - at most 25%
-     - 0.70%
+     - 1.56%
      -
      -
 
