@@ -1,6 +1,6 @@
 loadstep: 0.1 to 10 mA in 1 us at 100 nF, feed-forward mode, with supply ripple
 
-* Solve with KLU, which ran this bench at tt in 9.8 minutes against 14.4 with Sparse, both beside other runs.
+* Solve with KLU, which ran the 30 us form of this bench at tt in 9.8 minutes against 14.4 with Sparse, both beside other runs.
 .option klu
 
 .include build/logic/stdcells.spice
