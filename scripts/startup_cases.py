@@ -32,8 +32,9 @@ def cases(values):
         # The ripple window and the 10 mA load start at twin, so twin lies past the run's end: a load during
         # the discharge wait pulls 4.7 uF below ground through the discharge devices (-134 mV when SENSE began).
         ("warm_4u7", "tt", 1, "4.7u", {"tdecide": "2.7m", "twin": "2.75m"}, mode("4.7u"), "warm restart from 0.9 V"),
-        ("warm_4u7_short", "tt", 1, "4.7u", {"vwarm": "80m", "tdecide": "480u", "twin": "500u"}, mode("4.7u"),
-         "warm restart from 80 mV, just above the comparator's 50 mV, so the discharge is short"),
+        # From 80 mV SENSE had not begun by 480 us, so the discharge to 50 mV took over 125 us before the 350 us wait.
+        ("warm_4u7_short", "tt", 1, "4.7u", {"vwarm": "60m", "tdecide": "600u", "twin": "620u"}, mode("4.7u"),
+         "warm restart from 60 mV, just above the comparator's 50 mV, so the discharge is short"),
         ("pulse_sense_100n", "tt", 2, "100n", {"tpulse": "7u", "twin": "60u"}, mode("100n"), "1 us reset pulse in SENSE"),
         ("pulse_end_600n", "tt", 2, "600n", {"tpulse": tpulse, "tdecide": "50u"}, mode("600n"), "1 us reset pulse at the end of SENSE"),
         ("pulse_end_1u", "tt", 2, "1u", {"tpulse": tpulse, "tdecide": "50u"}, mode("1u"), "1 us reset pulse at the end of SENSE"),
