@@ -166,7 +166,7 @@ Charge left on the output can only shorten a count. The controller therefore wai
 
 To restart the regulator, hold RST_N low for at least 3 ms. A shorter pulse can leave a large capacitor partly charged, and a capacitor above 150 nF can then count into feed-forward mode, which holds 45 deg there at tt and ss_cold but reads 41.9 to 44.2 deg from 150 nF to 1 uF at ff_hot and 10 mA.
 
-If you release RST_N with the output still charged, the regulator restarts by itself. With 4.7 uF at 0.9 V the discharge and the wait take 2.61 ms before the mode is latched, and READY rises 400 us later, about 3.0 ms after RST_N release (the real-number model at tt with the controller's RTL, case ``warm_4u7`` of ``make logic-bench`` on commit 3c46515). With 100 nF the same restart latches after 402 us.
+If you release RST_N with the output still charged, the regulator restarts by itself. With 4.7 uF at 0.9 V the discharge and the wait take 2.61 ms before the mode is latched, and READY rises 400 us later, about 3.0 ms after RST_N release (the real-number model at tt with the controller's RTL, case ``warm_4u7`` of ``make logic-bench`` on commit 3c46515). With 100 nF the same restart latches after 402 us. On transistors, with the controller co-simulated, a restart with 4.7 uF left at 60 mV latches none 417 us after RST_N release (``make startup-cases``, case ``warm_4u7_short``, tt, commit c37ff00).
 
 Electrical characteristics
 --------------------------

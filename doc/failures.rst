@@ -141,7 +141,7 @@ The fourth design changed the three blocks at the causes that the review of the 
 3. Feed-forward cell. A lag-lead of 6 kOhm lost margin at 47 to 100 nF and 20 pF at 100 to 330 nF (both ff_hot); 9 kOhm and 30 pF were kept. A lag-lead capacitor left floating while switched out gave the none mode's operating point no solution at ss_cold, so it is held at VIN there. The sink mirror's upper devices were widened because supply rejection at 10 mA and ss_cold had fallen with the cell's current reaching GATE whole.
 4. None mode's bottom edge at ss_cold. With the replica mirrored 1:1 into the tail in both modes, the sweeps on the extracted core left one row of the band table under 45 deg for the best thresholds (T1 = 6, T2 from 23 to 30): none at 150 nF, 10 mA, 0.8 V, ss_cold, 44.9 deg (47.7 deg on the schematic). The edge scales as A over the gate pole, and both fall as the tail's current rises, so the high level got its own mirror of the replica at 1:1.5 (``xmtrh``), leaving feed-forward mode's 1:1, where a larger beta Gm shrinks the cell's lead doublet. On the schematic the same point read 51.9 deg, the ground current at 10 mA rose from 60 to 68 uA over no load to 89 to 95 uA (tt and ss_cold, under 1% of the load) and the tail's headroom from the replica mirror fell from 259 to 250 mV (``ea_tail_headroom``, ss_cold). The ``ea`` bench's replica of the tail mirror moved to the new device, because at the high level the old one no longer carries current and read -95 mV. On the extracted core, none and feed-forward modes swept again at every corner, the same point read 49.7 deg, and the band table held 45 deg on every row (worst 46.1 deg, feed-forward at 47 nF, ff_hot).
 5. Miller mode's load step. The low level's 0.5 uA slews Cc of 60 pF at about 8 mV/us, so a 0.1 to 10 mA step in Miller mode leaves 231 to 287 mV of undershoot and 32 to 45 us outside 4% at 1 and 15 nF (``make load-steps``, tt, ss_cold and ff_hot). A larger low-level current raises the output error through the mirrors' offset, and the load-tracking tail in Miller mode would raise Gm about thirtyfold at 10 mA, past Miller's top edge. No slew boost was built, so the figure stands in the notes on the compensation bands.
-6. The short warm restart with 4.7 uF (``make startup-cases``, ``warm_4u7_short``). It first ran with the start-up bench's ripple window and 10 mA load at their default time of 54 us, inside the discharge wait, so the load pulled 4.7 uF below ground through the discharge devices (-134 mV when SENSE began) and the case latched none at 421 us from a start that it did not mean. The case now sets the window past the run's end. Run so, SENSE had not begun by the run's end at 480 us, because without the load the discharge from 80 mV to the comparator's 50 mV is slower; the case stays without a value until it runs longer.
+6. The short warm restart with 4.7 uF (``make startup-cases``, ``warm_4u7_short``). It first ran with the start-up bench's ripple window and 10 mA load at their default time of 54 us, inside the discharge wait, so the load pulled 4.7 uF below ground through the discharge devices (-134 mV when SENSE began) and the case latched none at 421 us from a start that it did not mean. The case now sets the window past the run's end. Run so from 80 mV, SENSE had not begun by the run's end at 480 us, because without the load the discharge to 50 mV had taken over 125 us before the 350 us wait. The case now starts from 60 mV and runs 600 us, and latches none 417 us after RST_N release, with SENSE from 412 us (``make startup-cases``, ``--only warm_4u7_short``, commit c37ff00, 59 minutes of CPU).
 7. The controller at transistor level (``ctrl_tr``, ``ctrl_latch`` row). With T2 = 27 the synthesised netlist, run at tt in the sign-off of ``.ci/run`` on commit 30b8e1f, stopped at 1.63 us with 'timestep too small' at the clock node. The bench now puts 1 TOhm from every node to ground, as ``stb`` and ``dcreg`` do, and latches Miller at tt, ss_cold and ff_hot (``signoff sim``, one run each). The same CI run also lost one of 2160 output-error runs (tt, feed-forward mode, 1.32 V, sample 13) to the bench's 2-minute time-out while two start-up cases ran on the same machine beside it. The next CI run, on a quiet machine, lost the same run again, so the cause was the operating point and not the load: in that sample gmin and source stepping fail, and the transient operating point that ngspice falls back to does not finish. A ``.nodeset`` of the output's target first fixed that sample (0.895479 V, -0.50%, the value that a 20 us supply ramp and 300 us of transient reach), but in the CI run on commit b6cf668 it sent another sample (ss_cold, feed-forward mode, 1.32 V, 0.9 V, 1 mA, sample 14) into the transient fallback, which stopped after its 10 us unsettled at -5.55% and failed the output-error row. Run alone, both samples converge when the operating point skips the plain Newton try and starts with gmin stepping (``.option noopiter``): -0.502% and +0.008%, the latter equal to a converged run without the nodeset and to a supply sweep from 0 V. ngspice's KLU solver also solved both, but left 8 of the 1440 runs at ss_cold and ff_hot without an operating point (``signoff sim``, all at ss_cold, modes none and feed-forward). With ``noopiter`` those 8, the two samples above and 36 other runs drawn from the three corners all converge, the 36 to within 0.001% of their earlier values, so the bench uses ``noopiter``. A longer transient fallback (1 ms) did not help, because the failed stepping leaves NaN in the bias mirrors from which it starts. The same CI run also lost the load step at ss_cold to its 15-minute time-out, with the tt and ff_hot runs finishing at 14.5 minutes while two other workers ran on the machine. Run alone with KLU, the load step at tt took 9.8 minutes (37.05 mV against 36.84 with Sparse), so the bench uses KLU and its time-out is 25 minutes. The loop-gain bench's one operating point from the transient fallback (ss_cold, 4.7 uF, 1 mA) converges with ``noopiter`` (88.9 deg against 89.3), so it uses ``noopiter`` as well.
 8. CI time. The whole ``.ci/run`` on commit 713dff7 ended green but took 3865 s on 8 cores, over the 60 minutes it should stay under. The times of the run folders in its sign-off show where the time went. The 2160 output-error runs filled the eight workers for the first 1683 s, at about 6.1 s each. The start-up runs followed from 1760 to 2807 s, and the transistor load step, queued behind them, ran from 2377 to 3178 s at about 13 minutes a corner with the supply ripple on for all of its 30 us. The three faults then took 402 s, most of it the model bench's own transistor load step at tt, and the three drawn blocks' configurations another 96 s after the regulator's.
 
