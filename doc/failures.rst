@@ -145,7 +145,7 @@ The fourth design changed the three blocks at the causes that the review of the 
 7. The controller at transistor level (``ctrl_tr``, ``ctrl_latch`` row). With T2 = 27 the synthesised netlist, run at tt in the sign-off of ``.ci/run`` on commit 30b8e1f, stopped at 1.63 us with 'timestep too small' at the clock node. The bench now puts 1 TOhm from every node to ground, as ``stb`` and ``dcreg`` do, and latches Miller at tt, ss_cold and ff_hot (``signoff sim``, one run each). The same CI run also lost one of 2160 output-error runs (tt, feed-forward mode, 1.32 V, sample 13) to the bench's 2-minute time-out while two start-up cases ran on the same machine beside it. The next CI run, on a quiet machine, lost the same run again, so the cause was the operating point and not the load: in that sample gmin and source stepping fail, and the transient operating point that ngspice falls back to does not finish. A ``.nodeset`` of the output's target first fixed that sample (0.895479 V, -0.50%, the value that a 20 us supply ramp and 300 us of transient reach), but in the CI run on commit b6cf668 it sent another sample (ss_cold, feed-forward mode, 1.32 V, 0.9 V, 1 mA, sample 14) into the transient fallback, which stopped after its 10 us unsettled at -5.55% and failed the output-error row. Run alone, both samples converge when the operating point skips the plain Newton try and starts with gmin stepping (``.option noopiter``): -0.502% and +0.008%, the latter equal to a converged run without the nodeset and to a supply sweep from 0 V. ngspice's KLU solver also solved both, but left 8 of the 1440 runs at ss_cold and ff_hot without an operating point (``signoff sim``, all at ss_cold, modes none and feed-forward). With ``noopiter`` those 8, the two samples above and 36 other runs drawn from the three corners all converge, the 36 to within 0.001% of their earlier values, so the bench uses ``noopiter``. A longer transient fallback (1 ms) did not help, because the failed stepping leaves NaN in the bias mirrors from which it starts. The same CI run also lost the load step at ss_cold to its 15-minute time-out, with the tt and ff_hot runs finishing at 14.5 minutes while two other workers ran on the machine. Run alone with KLU, the load step at tt took 9.8 minutes (37.05 mV against 36.84 with Sparse), so the bench uses KLU and its time-out is 25 minutes. The loop-gain bench's one operating point from the transient fallback (ss_cold, 4.7 uF, 1 mA) converges with ``noopiter`` (88.9 deg against 89.3), so it uses ``noopiter`` as well.
 8. CI time. The whole ``.ci/run`` on commit 713dff7 ended green but took 3865 s on 8 cores, over the 60 minutes it should stay under. The times of the run folders in its sign-off show where the time went. The 2160 output-error runs filled the eight workers for the first 1683 s, at about 6.1 s each. The start-up runs followed from 1760 to 2807 s, and the transistor load step, queued behind them, ran from 2377 to 3178 s at about 13 minutes a corner with the supply ripple on for all of its 30 us. The three faults then took 402 s, most of it the model bench's own transistor load step at tt, and the three drawn blocks' configurations another 96 s after the regulator's.
 
-   The load step now ends 10 us after the step begins, with the ripple from 2 us on, where its 3 us mean before the step starts. Run alone at tt it took 223 s against 9.8 minutes, and the undershoot moved from 37.05 to 37.17 mV. The model bench takes that deck as it is, and the drawn blocks' configurations run in the background beside the regulator's. The whole ``.ci/run`` on commit 0862c59 (clean clone, empty HOME, nothing else running) then took 2808 s: 172 s to build and test, 2385 s for the spec group, with the output-error runs to 1517 s and the start-up runs from 1577 to 2385 s, and 250 s for the faults.
+   The load step now ends 10 us after the step begins, with the ripple from 2 us on, where its 3 us mean before the step starts. Run alone at tt with ``signoff sim``, core extracted, it took 223 s against 9.8 minutes, and the undershoot moved from 37.05 to 37.17 mV. The model bench takes that deck as it is, and the drawn blocks' configurations run in the background beside the regulator's. The whole ``.ci/run`` on commit 0862c59 (clean clone, empty HOME, nothing else running) then took 2808 s: 172 s to build and test, 2385 s for the spec group, with the output-error runs to 1517 s and the start-up runs from 1577 to 2385 s, and 250 s for the faults.
 
    The output-error runs stay the largest part. Run alone, one of them spends 2.2 s reading and expanding the netlist with its mismatch and 2.3 s on the operating point, 780 Newton iterations of dynamic gmin stepping, in which five steps fail and are retried with a smaller change of gmin, the first on NaN at the supply's inner node. Tries on the operating point, on the first sample at tt (none mode, 1.14 V, 0.8 V, no load) and for two of them on the three samples that had needed ``noopiter`` or the node shunt, were not kept. A different gmin factor (3 to 100), KLU, no node shunt and looser tolerances left 780 to 880 iterations. A node shunt of 1 GOhm in place of 1 TOhm left 558, but it loads the output and moved the error by 0.013 points. Old-style gmin stepping in 3 to 20 steps cut them to 485 to 685, but in every run its stepping failed and source stepping finished the solution, the path that had failed outright on the first sample with gmin stepping off, so it was not taken without a run of all 2160. An ``itl2`` of 15 or 30 cut some samples and raised one to 2757 and 3574 iterations. Without the idle sense block the operating point took 328 iterations, but ties of 1 MOhm and 1 GOhm on its floating inner nodes left 709 and 897. The 2160 runs that the output-error row asks for (36 conditions, 20 samples and three corners) therefore take about 25 minutes, close to the aim of 30 minutes by themselves, and the aim stays on the pending list as ``ci_time``.
 

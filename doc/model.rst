@@ -161,7 +161,7 @@ The state machine's testbench (``make logic-bench``, and ``logic-rows`` for the 
 Figures
 -------
 
-The figures below are from the model bench at each corner in the sign-off run of ``.ci/run`` on commit 0862c59 (clean clone, empty HOME). There the transistor load step runs to 15 us with the supply ripple from 2 us, and the bench took 258 s at tt.
+The figures below are from the model bench at each corner in the sign-off run of ``.ci/run`` on commit 0862c59 (clean clone, empty HOME). There the transistor load step runs to 15 us with the supply ripple from 2 us, on the core with the error amplifier, the feed-forward cell and the Miller path extracted from their drawn layout and the other blocks from their schematics, and the bench took 258 s at tt.
 
 .. list-table::
    :header-rows: 1
