@@ -322,6 +322,31 @@ Load steps
 
 Miller mode's figures are not what a logic domain accepts: a dip of 230 to 290 mV from 0.9 V, and 32 to 45 us outside 4%. The cause is the low level's slew: on a large error the pair's 0.5 uA is all that charges Cc, about 8 mV/us into 60 pF, while the output falls at the load's rate until GATE has moved by the pass's change of source-gate voltage. The release is the same in reverse, and the PMOS pass cannot sink, so the output stays high until the loop has pulled GATE back. A loop that answered within 100 ns would lose about 50 mV at 1 nF. Neither lever built here reaches that: more current at the low level raises Gm, which moves Miller's top edge down, and raises the output error through the mirrors' offset; the load-tracking tail in Miller mode would lift Gm about thirtyfold at 10 mA. A slew boost that acts only on a large error (a comparator on the pair's outputs switching the high level in for the duration of the slew) is the remaining fix, not built; the figure stays on the pending list as ``miller_load_step``. The locked undershoot row (100 nF, feed-forward mode) is not affected.
 
+Large-signal plan
+-----------------
+
+The loop above is small-signal. Three large-signal cases are outside it: Miller mode's answer to a load step, an output short, and feed-forward on a capacitor above its own band after a short count. This plan was written before the circuits for them changed, and the records below it give what the built circuits measure.
+
+**Slew boost (ldo_slew), Miller mode.** GATE must fall 0.29 to 0.35 V for the pass to go from 0.1 to 10 mA (``doc/results/poles.csv``), and with Cc = 60 pF the charge to move is about 19 pC. The low level's 0.5 uA needs 38 us for it, which is the recovery that the load steps record. The boost supplies that charge only while VOUT moves fast:
+
+- Detection is AC-coupled. VOUT drives, through about 0.5 pF of cap_cmim, the gates of two detectors biased at about 0.25 uA each from a replica diode through a high-ohmic bias path (a time constant of 10 us or more, well above the 1 us edge). A PMOS detector answers a fall of VOUT and an NMOS detector a rise. Each runs against a reference of twice its idle current, so it stays off until its current has doubled (about 20 to 30 mV of VOUT in weak inversion) and its output node rests at a rail. A static error of FB against REF, which the 4% row allows up to 28 mV, never reaches it.
+- The output devices are an NMOS that sinks from Cc's inner plate (the node between Rz and Cc, a new port of ldo_miller) on a fall, and a PMOS from VIN that sources into it on a rise. Both are off at idle, so no DC current reaches GATE through Rz. Pulled at that node, the current slews Cc and GATE follows through Rz with a time constant of Rz Cg (about 10 ns). Pulled from GATE itself it would first move GATE by I Rz (0.5 V at 50 uA), which the loop cannot follow.
+- Delay. The detector's output node carries about 20 fF and is driven by the detector's excess current (about 1 uA at 50 mV), so it swings 0.5 V in 10 to 20 ns.
+- Current. A 10 mA/us ramp on 1 nF loses dI/dt t^2 / 2C: 47 mV at 100 ns, 100 mV at 140 ns and 60 mV at 110 ns. A hand model (the pass current interpolated from the poles bench at tt, Cc coupling VOUT into GATE, a boost proportional to the error beyond its threshold) gives 101 mV at 1 nF for 50 uA and a 30 mV threshold, 67 to 83 mV for 100 uA and 20 to 30 mV, and 46 to 58 mV at 15 nF. The boost is therefore sized for about 100 uA at ss_cold, with at least 50 uA at every corner. It is enabled in Miller mode only, so feed-forward and none keep their figures.
+- Stability. Small-signal, both output devices are off, so the poles and margins do not move. Large-signal, the boost closes a loop of G / (s Cc) in front of the pass's own pole gm_p / Co, and with G of 1 to 5 mS once it is on, that loop crosses far above gm_p / Co (2 to 130 krad/s at no load from 15 nF to 1 nF). So the boost must stop before the output has come back: each detector's dead zone of 20 to 30 mV ends it, and the opposite detector must not fire on the recovery. The load steps at 1 and 15 nF, both edges, at three corners decide this.
+- Budget. Idle current at most 2 uA, at most 0.2 pF on GATE (it reaches GATE only through Rz and the Miller path's gate), and the 1 nF loop margins of ldo_slew's own configuration unchanged.
+
+**Current limit (ldo_ilim).** A replica of 1/600 of the pass array (one 1 um finger against 600 um) has its gate on GATE, its source on VIN and its drain held near VOUT by a PMOS common-gate device biased from a matched diode on VOUT, so that the replica and the array see the same source-drain voltage in triode at 1.14 V. Its current, scaled down by an NMOS mirror, is compared at a high-impedance node with a reference from ldo_bias (about 0.5 uA, scaled inside the cell). Above the limit that node falls and turns on a PMOS from VIN that pulls GATE up, against whatever the amplifier sinks (up to about 250 uA at the load-tracking tail's largest current in none mode, 50 uA from the slew boost in Miller mode).
+
+- Limit. 25 mA nominal, 15 to 40 mA at every corner with the output anywhere from 0 to 0.9 V. It stays above 13 mA, a 3 mA margin over the largest load, at 1.14 V and ss_cold, so no row at 10 mA moves.
+- Loop. GATE to the replica (gm_p / 600, about 0.25 mS at 40 mA), the mirror into the comparison node, and the pull-up back onto GATE. The output capacitor is outside it. Two high-impedance nodes sit in it (the comparison node and GATE), so a small Miller capacitor from GATE to the comparison node splits them, with the unity gain near g1 / Cm well under the pull-up's pole gm_pu / Cg. In Miller mode GATE carries Cc in series with Co (about 60 pF), which lowers that pole tenfold, and the stability bench of this loop (loop broken at the pull-up's gate) runs with the output shorted through 0.1 Ohm and while the limit charges 1 nF, 100 nF and 4.7 uF, in each mode.
+- Idle. The replica carries 0.1 to 0.2 uA at no load. The diode on VOUT and the reference branch take about 1 uA, so the cell idles under 2 uA and puts under 0.3 pF on GATE while inactive (the replica's gate and the pull-up's drain).
+- Release. While the limit holds GATE, the amplifier is saturated. When the short is removed, the output charges at the limit until FB reaches REF, and the amplifier must then lift GATE by the difference between the limit's gate voltage and the load's. In feed-forward mode its boost level slews GATE and the lag-lead at about 0.5 V/us, so the output overshoots by about I_lim t / 2C, about 50 mV at 100 nF, unless the feed-forward cell and the limit's own release share the step. The aim is to stay within 2%, and the 4% window is the bound.
+- READY. With 4.7 uF the output charges at the limit, 4.7 uF x 0.9 V / 15 mA = 282 us at the lowest limit, so the timed wait in none mode (RAMP_LARGE_CYCLES, 400 us) covers it with the soft start's 30 us and about 90 us to spare.
+- Start-up. At 100 nF the output steps to 0.49 V at up to 62 mA today, because the feed-forward cell sinks 1.3 to 2 uA from GATE while the amplifier's inputs lie below its range. The limit caps that current at 40 mA or less. Making the output follow the soft start needs the cell held off GATE until the reference has entered the amplifier's range.
+
+**Feed-forward above its band.** Feed-forward must hold 45 deg from its own band up to 4.7 uF at every corner and load, because a short count only moves a large capacitor down into it. At ff_hot and 10 mA the crossover at 150 nF to 1 uF lies at 130 to 430 kHz, between GATE's pole (15 to 33 kHz) and the lag-lead's zero (550 to 790 kHz), where the lead comes only from the cell's doublet. Its spread 1 + g_ff / (beta Gm) is 3.7 at ff_hot and 10 mA, where the load-tracking tail raises beta Gm, against 6.6 at no load. Two levers move that dip up: a smaller share of the replica's current into the boost tail at 10 mA (a spread of about 5 from a 1:2 mirror in place of 1:1), and the lag-lead's zero lowered towards the crossover (a larger Rl or Cl), which the bottom edge at 10 mA and 15 to 22 nF bounds. The band table gains, at each corner, the capacitors that count T1 - 1, T1, T2 - 1 and T2 there, from the count map, so that no handover falls between two grid points. The locked capacitors aim at 48 deg without mismatch and supply rejection at DC at 38 dB at every corner, which leaves room for 3 sigma of mismatch (design review, finding 46).
+
 The band table and the thresholds
 ---------------------------------
 
