@@ -8,11 +8,12 @@ sense_count: count that the controller latches for the output capacitor, logic c
 .include circuits/ldo_core.spice
 .include circuits/ldo_top.spice
 .include benches/lib/sources.spice
+.include build/logic/mode_bounds.spice
 
 * cold start, reset released at trel
 .param trel=2u
-* T2 as the RTL sets it; scripts/count_map.py passes the RTL's own value
-.param t2=55
+* T2 from the RTL through the generated bounds; a count-map run may set another
+.param t2={rtl_t2}
 
 * supply without ripple
 vsup vsrc 0 {vdd}

@@ -10,6 +10,7 @@ layout: $(LAYOUT_GDS)
 
 # draw each block from its own netlist and the plan in the script
 build/layout/%.gds: layout/draw_core.py circuits/%.spice
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: PYTHON_EXE is not set; point it at a Python that imports klayout" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/draw_core.py $* --out build/layout
 
 # refresh the pictures in doc

@@ -116,22 +116,15 @@ def config_file(folder):
 def nominal_rows(stdout, corner, couts, t1, t2):
     """One row for each capacitor of a nominal sweep."""
     rows = {cout: {"corner": corner, "cout": cout, "seed": "", "note": "no result line"} for cout in couts}
-    for line in stdout.splitlines():
-        if not line.startswith(f"{BENCH} {corner} "):
+    for conditions, figures, text in sim_lines.bench_results(stdout, BENCH, corner):
+        if conditions.get("cout") not in rows:
             continue
-        try:
-            parsed = sim_lines.parse_line(line, BENCH)
-        except ValueError:
-            parsed = None
-        cout = re.search(r" cout=(\S+)", line)
-        if not cout or cout[1] not in rows:
-            continue
-        row = rows[cout[1]]
-        if parsed is None or not parsed[2]:
-            row["note"] = "no value: " + line.split(": ", 1)[-1][:160]
+        row = rows[conditions["cout"]]
+        if figures is None:
+            row["note"] = "no value: " + text[:160]
             continue
         row.pop("note")
-        checked_row(row, parsed[2], t1, t2)
+        checked_row(row, figures, t1, t2)
     return [rows[cout] for cout in couts]
 
 

@@ -264,16 +264,10 @@ def run_folder(out, bench, name):
 
 def result_figures(done, bench, corner, wanted):
     """The figures of a `signoff sim` run's result line, or a ValueError with what it printed."""
-    for line in done.stdout.splitlines():
-        if not line.startswith(f"{bench} {corner}"):
-            continue
-        try:
-            parsed = sim_lines.parse_line(line, bench)
-        except ValueError:
-            parsed = None
-        if parsed is None or any(name not in parsed[2] for name in wanted):
-            raise ValueError(f"{bench} at {corner}: {line.split(': ', 1)[-1][:300]}")
-        return parsed[2]
+    for _, figures, text in sim_lines.bench_results(done.stdout, bench, corner):
+        if figures is None or any(name not in figures for name in wanted):
+            raise ValueError(f"{bench} at {corner}: {text[:300]}")
+        return figures
     raise ValueError(f"{bench} at {corner}: no result line\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
 
 

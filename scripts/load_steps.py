@@ -45,17 +45,11 @@ def run_case(config, corner, mode, cout):
     done = signoff_runs.simulate(config, BENCH, corner, FOLDER / name,
                                  at={"cout": cout, "step_mode": str(mode), "vsel": "1", "thold": HOLD})
     row = {"corner": corner, "mode": mode, "cout": spice_number(cout)}
-    for line in done.stdout.splitlines():
-        if not line.startswith(f"{BENCH} {corner}"):
-            continue
-        try:
-            parsed = sim_lines.parse_line(line, BENCH)
-        except ValueError:
-            parsed = None
-        if parsed is None or any(name not in parsed[2] for name in FIGURES):
-            row["note"] = "no value: " + line.split(": ", 1)[-1][:200]
+    for _, figures, text in sim_lines.bench_results(done.stdout, BENCH, corner):
+        if figures is None or any(name not in figures for name in FIGURES):
+            row["note"] = "no value: " + text[:200]
             return row
-        row.update({name: round(parsed[2][name], 3) for name in FIGURES})
+        row.update({name: round(figures[name], 3) for name in FIGURES})
         row["note"] = notice(row)
         return row
     row["note"] = "no value: no result line"

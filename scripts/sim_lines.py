@@ -31,3 +31,20 @@ def parse_line(line, bench):
         name, value = word.split("=", 1)
         figures[name] = min(float(part) for part in value.split(".."))
     return match[1], conditions, figures
+
+
+def bench_results(stdout, bench, corner):
+    """Each result line of a bench at one corner in a run's output, as (conditions, figures, text).
+
+    figures is None where the line carries no figures that can be read, and text is then what it said instead.
+    """
+    for line in stdout.splitlines():
+        match = re.match(rf"^{re.escape(bench)} {re.escape(corner)}((?: \S+=\S+)*): (.*)$", line.strip())
+        if not match:
+            continue
+        conditions = dict(word.split("=", 1) for word in match[1].split())
+        try:
+            figures = parse_line(line, bench)[2] or None
+        except ValueError:
+            figures = None
+        yield conditions, figures, match[2]

@@ -56,17 +56,10 @@ def run_case(config, case, folder):
     done = signoff_runs.simulate(config, BENCH, corner, folder / name,
                                  at={"scase": str(number), "cout": cout, "vsel": "1", **parameters})
     row = {"case": name, "corner": corner, "cout": cout, "about": about, "expected_mode": expected}
-    for line in done.stdout.splitlines():
-        if not line.startswith(f"{BENCH} {corner}"):
-            continue
-        try:
-            parsed = sim_lines.parse_line(line, BENCH)
-        except ValueError:
-            parsed = None
-        if parsed is None or "mode" not in parsed[2]:
-            row["result"] = "no value: " + line.split(": ", 1)[-1][:200]
+    for _, figures, text in sim_lines.bench_results(done.stdout, BENCH, corner):
+        if figures is None or "mode" not in figures:
+            row["result"] = "no value: " + text[:200]
             return row
-        figures = parsed[2]
         row.update({key: figures.get(key, "") for key in FIGURES})
         row["result"] = "as expected" if int(figures["mode"]) == expected else "miss"
         return row

@@ -32,14 +32,16 @@ def spice_modes(folder, rtl):
     subprocess.run([sys.executable, str(ROOT / "scripts/mode_bounds.py"), "--rtl", str(rtl), "--out", str(bounds)],
                    check=True, capture_output=True, text=True)
     lines = [f".csparam m{index} = {{latched_mode({cout})}}" for index, cout in enumerate(PROBES)]
-    echo = " ".join(f"$&m{index}" for index in range(len(PROBES)))
+    lines += [".csparam t1 = {rtl_t1}", ".csparam t2 = {rtl_t2}"]
+    echo = " ".join(f"$&m{index}" for index in range(len(PROBES))) + " $&t1 $&t2"
     deck = folder / f"{rtl.stem}.sp"
     deck.write_text("mode bounds probe\n" f".include {bounds}\n" + "\n".join(lines) +
                     "\nr1 1 0 1\nv1 1 0 1\n.control\nop\n" f'echo "modes = {echo}"\n.endc\n.end\n')
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     match = re.search(r"^modes = (.*)$", done.stdout, re.MULTILINE)
     assert match, done.stdout[-2000:] + done.stderr[-2000:]
-    return dict(zip(PROBES, (int(float(word)) for word in match[1].split())))
+    words = [int(float(word)) for word in match[1].split()]
+    return {**dict(zip(PROBES, words)), "T1": words[-2], "T2": words[-1]}
 
 
 def test_moving_thresholds_moves_the_bench_modes(tmp_path):
@@ -47,9 +49,11 @@ def test_moving_thresholds_moves_the_bench_modes(tmp_path):
     today = spice_modes(tmp_path, RTL)
     moved = spice_modes(tmp_path, moved_rtl(tmp_path, 4, 40))
     values = mode_bounds.parameters(RTL.read_text())
-    for cout, mode in today.items():
+    for cout in PROBES:
+        mode = today[cout]
         assert mode == mode_bounds.mode_for(startup_cases.sim_lines.spice_number(cout), values), cout
     assert moved["10n"] == 1 and moved["15n"] == 2 and moved["190n"] == 2 and moved["200n"] == 0
+    assert (today["T1"], today["T2"]) == (values["T1"], values["T2"]) and (moved["T1"], moved["T2"]) == (4, 40)
     assert today != moved
 
 
