@@ -23,11 +23,18 @@ def parse_line(line):
     return sim_lines.parse_line(line, "stb")
 
 
-def sweep(config, corner, mode, jobs, folder):
+def edge_capacitors(counts, corner):
+    """The count map's capacitors at one corner that count on either side of a threshold."""
+    return [row["cout"] for row in counts
+            if row["corner"] == corner and row.get("target", "") not in ("", None) and row["cout"] not in CAPACITORS]
+
+
+def sweep(config, corner, mode, jobs, folder, extra=()):
     """Run the stability bench at one corner over every capacitor, load and setting in one forced mode."""
-    print(f"pm_sweep: {corner}, mode {mode} ({MODES[mode]}), {len(CAPACITORS) * len(LOADS) * len(SETTINGS)} runs", flush=True)
+    capacitors = CAPACITORS + [cout for cout in extra if cout not in CAPACITORS]
+    print(f"pm_sweep: {corner}, mode {mode} ({MODES[mode]}), {len(capacitors) * len(LOADS) * len(SETTINGS)} runs", flush=True)
     done = signoff_runs.simulate(config, "stb", corner, folder, jobs=jobs,
-                                 at={"cout": CAPACITORS, "iload": LOADS, "vsel": SETTINGS, "sweep_mode": str(mode)})
+                                 at={"cout": capacitors, "iload": LOADS, "vsel": SETTINGS, "sweep_mode": str(mode)})
     rows = []
     for line in done.stdout.splitlines():
         try:
@@ -47,14 +54,14 @@ def sweep(config, corner, mode, jobs, folder):
         rows.append({"corner": corner, "mode": mode, "cout": spice_number(conditions["cout"]), "iload": spice_number(conditions["iload"]),
                      "vsel": spice_number(conditions["vsel"]),
                      "pm_deg": figures.get("pm_deg"), "ugf_hz": figures.get("ugf_hz", ""), "note": note})
-    expected = len(CAPACITORS) * len(LOADS) * len(SETTINGS)
+    expected = len(capacitors) * len(LOADS) * len(SETTINGS)
     if len(rows) != expected:
         print(done.stdout[-3000:], done.stderr[-3000:], file=sys.stderr)
         raise SystemExit(f"pm_sweep: {corner} mode {mode} gave {len(rows)} of {expected} results")
     return rows
 
 
-def kept_rows(path, modes):
+def kept_rows(path, modes, extra=()):
     """The recorded table's rows of the modes not run again, and its header lines joined, for --modes."""
     if not path.exists():
         raise SystemExit(f"pm_sweep: --modes keeps the other modes from {path}, which does not exist")
@@ -66,7 +73,8 @@ def kept_rows(path, modes):
         rows.append({"mode": int(row["mode"]), "cout": spice_number(row["cout"]), "iload": spice_number(row["iload"]),
                      "vsel": spice_number(row["vsel"]), "pm_deg": float(row["pm_deg"]) if row["pm_deg"] else None,
                      "ugf_hz": row["ugf_hz"], "note": row.get("note", "") or ""})
-    expected = len(CAPACITORS) * len(LOADS) * len(SETTINGS) * (len(MODES) - len(modes))
+    capacitors = len(CAPACITORS) + len([cout for cout in extra if cout not in CAPACITORS])
+    expected = capacitors * len(LOADS) * len(SETTINGS) * (len(MODES) - len(modes))
     if len(rows) != expected:
         raise SystemExit(f"pm_sweep: {path} holds {len(rows)} rows of the modes kept, not {expected}")
     return rows, header
@@ -124,11 +132,19 @@ def band_rows(sweeps, counts, t1, t2, corners):
     return selected_rows(*band_inputs(sweeps, counts), t1, t2, corners)
 
 
+def edge_text(farads):
+    """A capacitance off the E6 steps in nF or uF with three digits, as the count map writes it."""
+    return f"{farads * 1e6:.3g}u" if farads >= 1e-6 else f"{farads * 1e9:.3g}n"
+
+
 def selected_rows(worst, seen, t1, t2, corners):
     """The band table's rows for one T1 and T2, from band_inputs."""
     rows = []
     for corner in corners:
-        for text in CAPACITORS:
+        edges = sorted({farads for (place, farads) in seen if place == corner} -
+                       {round(spice_number(text), 15) for text in CAPACITORS})
+        texts = sorted(CAPACITORS + [edge_text(farads) for farads in edges], key=spice_number)
+        for text in texts:
             farads = round(spice_number(text), 15)
             if farads > 4.7e-6 * 1.001:
                 continue
@@ -212,10 +228,14 @@ def main():
     modes = list(MODES) if not args.modes else [int(mode) for mode in args.modes.split(",")]
     if any(mode not in MODES for mode in modes):
         raise SystemExit(f"pm_sweep: --modes takes {', '.join(str(mode) for mode in MODES)}, not {args.modes}")
-    kept, kept_from = kept_rows(out, modes) if args.modes else ([], "")
+    extra = edge_capacitors(read_table(args.counts), args.corner) if Path(args.counts).exists() else []
+    if extra:
+        print(f"pm_sweep: threshold capacitors of the count map at {args.corner}: {', '.join(extra)}", flush=True)
+    kept, kept_from = kept_rows(out, modes, extra) if args.modes else ([], "")
     rows = []
     for mode in modes:
-        rows += sweep(args.config, args.corner, mode, args.jobs, Path("build/pm_sweep") / f"{args.corner}_mode{mode}")
+        rows += sweep(args.config, args.corner, mode, args.jobs, Path("build/pm_sweep") / f"{args.corner}_mode{mode}",
+                      extra)
     rows = sorted(rows + kept, key=lambda row: list(MODES).index(row["mode"]))
 
     # write the recorded table

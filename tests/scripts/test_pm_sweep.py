@@ -157,3 +157,20 @@ def test_modes_with_a_short_table_fail(tmp_path):
     table = recorded_table(tmp_path / "pm_sweep_tt.csv", [0])
     with pytest.raises(SystemExit):
         pm_sweep.kept_rows(table, [0])
+
+
+def test_band_rows_add_the_threshold_capacitors(monkeypatch):
+    print("pm_sweep: a capacitor of the count map off the E6 steps joins the band table in order")
+    monkeypatch.setattr(pm_sweep, "CAPACITORS", ["1n", "22n", "4.7u"])
+    sweeps = SWEEPS + sweep_rows({(1, "24.5n"): 47, (2, "24.5n"): 44, (0, "24.5n"): 1})
+    counts = COUNTS + [{"corner": "tt", "cout": "24.5n", "count": "6", "target": "6"}]
+    rows = pm_sweep.band_rows(sweeps, counts, 6, 80, ["tt"])
+    assert [row["cout"] for row in rows] == ["1n", "22n", "24.5n", "4.7u"]
+    assert (rows[2]["mode"], rows[2]["pm_min_deg"]) == ("2", "44.0")
+
+
+def test_edge_capacitors_of_one_corner():
+    counts = COUNTS + [{"corner": "tt", "cout": "24.5n", "count": "6", "target": "6"},
+                       {"corner": "ff_hot", "cout": "130n", "count": "27", "target": "27"}]
+    assert pm_sweep.edge_capacitors(counts, "tt") == ["24.5n"]
+    assert pm_sweep.edge_capacitors(COUNTS, "tt") == []
