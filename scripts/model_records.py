@@ -145,7 +145,7 @@ def main():
     args = parser.parse_args()
 
     FOLDER.mkdir(parents=True, exist_ok=True)
-    run = model_bench.commit()
+    run = signoff_runs.run_tag()
     corners = CORNERS if args.what == "startup" else ["tt"]
     params = {corner: parameters(corner) for corner in corners}
     image = model_bench.compile_model(FOLDER)

@@ -1,6 +1,7 @@
 """Configurations beside the sign-off one, and `signoff sim` calls, for the recording scripts"""
 
 import subprocess
+import tomllib
 from pathlib import Path
 
 SIGNOFF_CONFIG = "signoff/ldo.toml"
@@ -33,3 +34,25 @@ def simulate(config, benches, corners, out, at=None, jobs=1, schematic=False, sa
     if samples:
         command += ["--samples", str(samples)]
     return subprocess.run(command, capture_output=True, text=True)
+
+
+def run_tag():
+    """The commit that a recording runs on, marked when files outside the recorded results differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)doc/results"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return commit.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
+def netlist_note(config_text=None):
+    """Which blocks the sign-off configuration simulates from their layout."""
+    if config_text is None:
+        config_text = Path(SIGNOFF_CONFIG).read_text()
+    drawn = [cell["name"] for cell in tomllib.loads(config_text).get("cell", []) if "layout" in cell]
+    if not drawn:
+        return "every block schematic"
+    return f"{', '.join(drawn[:-1]) + ' and ' if len(drawn) > 1 else ''}{drawn[-1]} extracted from their drawn layout, " \
+           "the rest schematic"
