@@ -77,3 +77,8 @@ model-sweep: all
 
 clean:
 	rm -rf build
+
+# supply rejection and phase margin with 20 mismatch seeds at ff_hot and ss_cold, recorded
+.PHONY: mismatch-margins
+mismatch-margins: all
+	$(PYTHON) scripts/mismatch_margins.py --out doc/results/mismatch_margins.csv -j 4
