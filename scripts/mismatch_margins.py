@@ -13,7 +13,9 @@ import sim_lines
 FOLDER = Path("build/mismatch_margins")
 CORNERS = ["ff_hot", "ss_cold"]
 SAMPLES = 20
-FAILURE = r"\berror\b|timestep too small|singular"
+# Singular-matrix warnings come and go during gmin and source stepping, and the figures after them stand.
+# An operating point that falls back to a transient, or an aborted run, gives no figure.
+FAILURE = r"timestep too small|transient op|simulation\(s\) aborted|\berror\b"
 
 # The locked rows' conditions: supply rejection at 1.14 V, and the loop at 100 nF, 10 mA and 0.8 V,
 # where the margin has least room at ff_hot

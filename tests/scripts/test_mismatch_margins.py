@@ -22,6 +22,11 @@ def test_sample_value_missing_or_doubled_fails():
         mismatch_margins.sample_value("dc_db = 1\ndc_db = 2\n", "dc_db")
 
 
+def test_stepping_warnings_keep_the_value():
+    text = "Warning: singular matrix:  check node xdut.xff.n1\nNote: Starting source stepping\ndc_db = 36.48\n"
+    assert mismatch_margins.sample_value(text, "dc_db") == 36.48
+
+
 def test_failed_run_is_no_value():
     with pytest.raises(ValueError):
         mismatch_margins.sample_value("doAnalyses: TRAN:  Timestep too small\npm_deg = 50\n", "pm_deg")
@@ -49,7 +54,7 @@ def test_rows_of_a_run(monkeypatch, tmp_path):
         stderr = ""
 
     def fake(config, bench, corner, folder, **kwargs):
-        for seed, text in ((1, "dc_db = 36.5\n"), (2, "singular matrix\n")):
+        for seed, text in ((1, "dc_db = 36.5\n"), (2, "Note: Transient op started\npm_deg = 50\n")):
             log = folder / "spec" / bench / f"{corner}_vdd_1.14_sample_{seed}" / "run.log"
             log.parent.mkdir(parents=True)
             log.write_text(text)
