@@ -3,6 +3,7 @@ poles: small-signal parameters of the loop at one mode and load, and the band-ed
 .include circuits/ldo_core.spice
 .include circuits/ldo_erramp.spice
 .include circuits/ldo_pass.spice
+.include circuits/ldo_ilim.spice
 .include circuits/ldo_miller.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice

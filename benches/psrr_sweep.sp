@@ -3,6 +3,7 @@ psrr_sweep: supply rejection from 10 Hz to 100 MHz at 10 mA, 0.9 V setting, 100 
 .include circuits/ldo_core.spice
 .include circuits/ldo_erramp.spice
 .include circuits/ldo_pass.spice
+.include circuits/ldo_ilim.spice
 .include circuits/ldo_miller.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice

@@ -1,7 +1,7 @@
 * Bias distribution
 
 * The kit's MOS models compute junction areas from w and ng when as, ad, ps and pd are left at 0.
-.subckt ldo_bias VIN VSS IBIAS VOUT MEN MENB MHI MHIB IB_EA IB_FF IB_SENSE IB_SS
+.subckt ldo_bias VIN VSS IBIAS VOUT MEN MENB MHI MHIB IB_EA IB_FF IB_SENSE IB_SS IB_LIM
 
 * Every mirror here is self-cascoded
 * Each lower device sits under an upper one of 16 times its W/L on the same gate. The lower drain then stays near 0.1 V whatever the output drain does, so the ratios need no trim. Every output needs about 0.25 V across it.
@@ -27,6 +27,10 @@ XMp4 psense pbias VIN VIN sg13_lv_pmos w=4u l=2u ng=2
 XMp10 IB_SS pbias pss VIN sg13_lv_pmos w=16u l=0.5u ng=2
 XMp5 pss pbias VIN VIN sg13_lv_pmos w=4u l=2u ng=2
 
+* Current limit reference, 0.5 uA drawn from the cell
+XMn6 IB_LIM IBIAS nlim VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMn5 nlim IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+
 * Minimum pass current, 20 uA on MEN
 XMg1 IBIAS MEN gmin VSS sg13_lv_nmos w=1u l=0.13u
 XMg2 IBIAS MENB gmin VIN sg13_lv_pmos w=1u l=0.13u
@@ -45,6 +49,7 @@ XMm2 nhigh ghigh VSS VSS sg13_lv_nmos w=80u l=2u ng=40
 xw_ibias IBIAS VSS cparasitic c=10f
 xw_nlow nlow VSS cparasitic c=5f
 xw_nref nref VSS cparasitic c=2f
+xw_nlim nlim VSS cparasitic c=2f
 xw_pbias pbias VSS cparasitic c=10f
 xw_phigh phigh VSS cparasitic c=2f
 xw_pea pea VSS cparasitic c=2f

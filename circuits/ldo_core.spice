@@ -19,7 +19,7 @@ xi_minp    MINP_HIB      MINP_HI      VIN VSS sg13g2_inv_1
 xi_done    SS_DONEB      SS_DONE      VIN VSS sg13g2_inv_1
 
 * bias and reference
-xbias VIN VSS IBIAS VOUT LOOP_EN LOOP_ENB MINP_HI MINP_HIB IB_EA IB_FF IB_SENSE IB_SS ldo_bias
+xbias VIN VSS IBIAS VOUT LOOP_EN LOOP_ENB MINP_HI MINP_HIB IB_EA IB_FF IB_SENSE IB_SS IB_LIM ldo_bias
 xss   VIN VSS VREF IB_SS LOOP_EN LOOP_ENB SS_DONE SS_DONEB REF ldo_softstart
 
 * regulation loop
@@ -30,6 +30,11 @@ xpass VIN GATEP VOUT ldo_pass
 xmil  VIN VSS GATE VOUT MILLER_EN MILLER_ENB MILLER_CLR MILLER_SHORT MILLER_SHORTB ldo_miller
 xff   VIN VSS VOUT GATE IB_FF FF_EN FF_ENB ldo_ffgm
 xdiv  VOUT FB VSEL VSELB VSS ldo_divider
+
+* current limit
+* The replica senses the pass gate on GATEP and the pull-up drives GATE, so the stability benches
+* break this loop where they break the regulation loop.
+xlim  VIN VSS GATE GATEP VOUT IB_LIM LOOP_EN ldo_ilim
 
 * start-up sense
 xsense VIN VSS VOUT VREF IB_SENSE SENSE_EN SENSE_ENB CMP_EN CMP_ENB DIS DISB CMP ldo_sense
