@@ -2,36 +2,37 @@
 * Junction areas are left at 0 so that the kit's MOS subcircuits compute them from w and ng.
 .subckt ldo_ilim VIN VSS GATE GATEP VOUT IBP EN
 
-* replica, 1/300 of the pass array
-* Two microns rather than one halve the replica's mismatch.
-xrep x GATEP VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
+* replica, 1/600 of the pass array
+* At 1/600 and a 1:80 mirror the loop's own transconductance stays near 2.5 uS, which sets the
+* crossover with 0.2 pF of Miller capacitance.
+xrep x GATEP VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 
 * replica drain held at VOUT
 * The diode runs at 1/8 of the cascode's current on 1/8 of its width, so both sit at the same
 * source-gate voltage at every load and the replica sees the array's own drop.
-xcas n1 vb x VIN sg13_lv_pmos w=16u l=0.13u ng=8
-xdio vb vb VOUT VIN sg13_lv_pmos w=2u l=0.13u ng=1
+xcas n1 vb x VIN sg13_lv_pmos w=8u l=0.13u ng=4
+xdio vb vb VOUT VIN sg13_lv_pmos w=1u l=0.13u ng=1
 
-* replica mirror, 40:1 into the comparison and 8:1 into the diode
+* replica mirror, 80:1 into the comparison and 8:1 into the diode
 * Every mirror here is self-cascoded, each lower device under an upper one of 16 times its W/L.
-* A plain mirror at these densities ran in weak inversion, where its ratio moved by 1.8 over
+* A plain mirror at these densities runs in weak inversion, where its ratio moved by 1.8 over
 * its output's swing.
-xn1c n1 n1 n1l VSS sg13_lv_nmos w=320u l=0.5u ng=40
-xn1 n1l n1 VSS VSS sg13_lv_nmos w=80u l=2u ng=40
-xn2c cmp n1 n2l VSS sg13_lv_nmos w=8u l=0.5u ng=1
-xn2 n2l n1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-xn3c vb n1 n3l VSS sg13_lv_nmos w=40u l=0.5u ng=5
-xn3 n3l n1 VSS VSS sg13_lv_nmos w=10u l=2u ng=5
+xn1c n1 n1 n1l VSS sg13_lv_nmos w=320u l=0.25u ng=80
+xn1 n1l n1 VSS VSS sg13_lv_nmos w=80u l=1u ng=80
+xn2c cmp n1 n2l VSS sg13_lv_nmos w=4u l=0.25u ng=1
+xn2 n2l n1 VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+xn3c vb n1 n3l VSS sg13_lv_nmos w=40u l=0.25u ng=10
+xn3 n3l n1 VSS VSS sg13_lv_nmos w=10u l=1u ng=10
 
-* reference, 0.5 uA from the bias block, 2 uA into the comparison
+* reference, 0.5 uA from the bias block, mirrored 1:1 into the comparison
 xpbc IBP IBP pbl VIN sg13_lv_pmos w=4u l=0.5u ng=1
 xpb pbl IBP VIN VIN sg13_lv_pmos w=1u l=2u ng=1
-xprc cmp IBP prl VIN sg13_lv_pmos w=16u l=0.5u ng=4
-xpr prl IBP VIN VIN sg13_lv_pmos w=4u l=2u ng=4
+xprc cmp IBP prl VIN sg13_lv_pmos w=4u l=0.5u ng=1
+xpr prl IBP VIN VIN sg13_lv_pmos w=1u l=2u ng=1
 
 * pull-up onto GATE and its Miller capacitor
 xpu GATE cmp VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2
-xcm GATE cmp cap_cmim w=8u l=8u
+xcm GATE cmp cap_cmim w=11.5u l=11.5u
 
 * disable
 xoff cmp EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
