@@ -75,10 +75,11 @@ iload vout 0 pwl(0 0 {twin + 3.5u} 0 {twin + 4.5u} 10m)
 .csparam vhalf = {vdd/2}
 .csparam tlast = {tlast}
 .csparam twin = {twin}
+.csparam tpeak_end = {min(twin, tstop_run)}
 
 .control
 set num_threads=1
-save v(vout) v(xdut.loop_en) v(xdut.sense_en) v(ready) v(mode1) v(mode0)
+save i(vsup) v(vout) v(xdut.loop_en) v(xdut.sense_en) v(ready) v(mode1) v(mode0)
 tran 25n $&tstop 0 10n
 
 * decision
@@ -97,6 +98,11 @@ echo "decision_us = $&decision"
 echo "mode = $&mode"
 echo "mode_ok = $&mode_ok"
 echo "vout_sense_mv = $&vout_sense_mv"
+
+* peak supply current from RST_N release to the ripple window, or to the end of a large capacitor's run
+meas tran supply_low min i(vsup) from=$&tlast to=$&tpeak_end
+let supply_peak_ma = -1e3*supply_low
+echo "supply_peak_ma = $&supply_peak_ma"
 
 * settling, overshoot and ripple for the small capacitors
 if large = 0

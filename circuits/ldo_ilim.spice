@@ -30,9 +30,14 @@ xpb pbl IBP VIN VIN sg13_lv_pmos w=1u l=2u ng=1
 xprc cmp IBP prl VIN sg13_lv_pmos w=4u l=0.5u ng=1
 xpr prl IBP VIN VIN sg13_lv_pmos w=1u l=2u ng=1
 
-* pull-up onto GATE and its Miller capacitor
+* pull-up onto GATE, sized for the 250 uA that the amplifier's tracking tail sinks in none mode
 xpu GATE cmp VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2
-xcm GATE cmp cap_cmim w=11.5u l=11.5u
+
+* Miller capacitor, 0.2 pF behind 100 kOhm
+* The capacitor is what the limit adds to GATE while idle, so it is kept at 0.2 pF. The resistor
+* puts its zero near 8 MHz, which lifted the 1 nF margins in none and feed-forward modes by 10 to 60 deg.
+xcm GATE cm cap_cmim w=11.5u l=11.5u
+xrm cm cmp VSS rppd w=0.5u l=192u
 
 * disable
 xoff cmp EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
