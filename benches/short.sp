@@ -25,11 +25,15 @@ iload vout 0 {iload}
 * short of rshort, on and off in 100 ns
 * The short's conductance follows a PWL level, because a hard switch into the charged capacitor
 * only adds steps that the regulator never sees.
-.param trel = {tshort + thold}
-.param tend = {trel + trec}
-vshort_on on 0 pwl(0 0 {tshort} 0 {tshort + 100n} 1 {trel} 1 {trel + 100n} 0)
+* Name each timing parameter in braces on its own, because signoff checks that every parameter it sets appears so.
+.param on_at = {tshort}
+.param hold = {thold}
+.param recovery = {trec}
+.param trel = {on_at + hold}
+.param tend = {trel + recovery}
+vshort_on on 0 pwl(0 0 {on_at} 0 {on_at + 100n} 1 {trel} 1 {trel + 100n} 0)
 bshort vout 0 i = v(on)*v(vout)/{rshort}
-.csparam tshort = {tshort}
+.csparam tshort = {on_at}
 .csparam trel = {trel}
 .csparam tend = {tend}
 .csparam vset = {0.8 + 0.1*vsel}

@@ -364,3 +364,57 @@ What the attempts changed
 -------------------------
 
 The failures record ("Compensation bands") holds the three redesigns of the third landing, and "Compensation bands, the fourth design" the tries within the fourth. In these terms: attempt 1 raised Cc, halved the amplifier's low tail and cut the leakage of its off tails at ff_hot, which moved the Miller edge; attempt 2 raised Cc to 80 pF and the minimum pass current to 80 uA, which moved it to about 95 nF at ff_hot on the schematic but cost the extracted 1 nF case its margin; attempt 3 searched the feed-forward cell's Rf Cf, g_ff and Ck and the amplifier's boost level, and met the trade-off between its edges. The fourth design changed the causes instead: Cc / (beta Gm) about fifteen times larger with Rz scaled down (Miller), a listed lag-lead that holds GATE resistive where the 10 mA crossovers lie (feed-forward), and a tail that follows the load with GATE cleared of the other modes' branches (none).
+
+The current limit as built
+--------------------------
+
+``circuits/ldo_ilim.spice`` holds the limit. A replica of 1/600 of the pass array (one finger of 1 um by 0.13 um against 15 devices of 40 um) has its gate on the pass gate (GATEP in the core), its source on VIN and its drain held at VOUT by a PMOS cascode. The cascode's gate comes from a diode on VOUT that runs at 1/8 of the cascode's current on 1/8 of its width, so both sit at the same source-gate voltage at every current and the replica sees the array's own drop. Below about 0.6 V of output the diode turns off and the replica's drain stays near 0.6 V while the array's drop keeps growing, so the limit rises by 19 to 31% from 0.864 V down to a short. A self-cascoded NMOS mirror divides the replica's current by 80 into the comparison node, where it meets 0.5 uA from ``ldo_bias`` (output IB_LIM). Above the limit that node falls and a PMOS from VIN pulls GATE up. A Miller capacitor of 0.2 pF behind 100 kOhm from GATE to the comparison node sets the loop's crossover. The cell is enabled with LOOP_EN in every mode.
+
+The cell draws 0.60 to 0.68 uA at no load (0.5 uA of it the reference) and adds 174 to 222 fF to GATE and 1.2 to 1.5 fF to GATEP while idle (``benches/ilim_idle.sp``, schematic). The replica and its diode add about 2 uA of ground current per mA of load.
+
+The limit is the output current with VOUT held, 0.9 V setting, core extracted (``benches/ilim_dc.sp``). The 0.864 V column is the lower edge of the 4% window at 0.9 V.
+
+=========  ====  =======  ========  =========
+Corner     Mode  0 V, mA  0.45 V    0.864 V
+=========  ====  =======  ========  =========
+tt         0     25.6     22.0      19.1
+tt         1     23.2     19.8      18.1
+tt         2     24.1     20.6      18.7
+ss_cold    0     26.6     22.6      18.5
+ss_cold    1     23.1     19.4      17.1
+ss_cold    2     24.3     20.6      17.8
+ff_hot     0     24.7     21.6      19.9
+ff_hot     1     22.6     19.7      15.7
+ff_hot     2     23.8     20.8      19.6
+=========  ====  =======  ========  =========
+
+The lowest limit is 15.7 mA (ff_hot, Miller mode, 0.864 V) and the highest 26.6 mA. At 1.14 V and ss_cold the limit stays at 17.1 mA or more, so the 10 mA rows keep at least 7 mA of margin: the output error at 10 mA there moves by 0.0002% in each mode, and supply rejection at ss_cold by 0.02 dB or less. With 4.7 uF the output charges at the limit in 4.7 uF x 0.9 V / 15.7 mA = 270 us at most, which the timed wait in none mode (RAMP_LARGE_CYCLES, 400 us) covers with the soft start's 30 us and 100 us to spare.
+
+The limit's loop runs from the pass gate through the replica, the mirror and the comparison node to the pull-up and back to GATE. ``benches/ilim_stb.sp`` breaks it between GATE and GATEP, where ``benches/stb.sp`` breaks the regulation loop, with the output shorted through 0.1 Ohm or held at 0, 0.4 and 0.8 V through 1 GH, so that the load takes the limit at DC and the capacitor alone loads VOUT in the sweep. In none and feed-forward modes the saturated amplifier's load-tracking tail sinks a current that grows with the pass current. That local loop closes inside the amplifier on GATE and cannot be broken from outside, so the loop read at the break has one pole in the right half plane, and its phase margin figure starts at 0 deg at DC instead of 180 deg. The closed loop is stable when that figure rises to a positive margin at the crossover.
+
+Core extracted, every corner, the limit's loop holds:
+
+- 100 nF and 4.7 uF, every mode and held level: 56.7 deg and more (Miller mode, 4.7 uF at 0.8 V, tt), crossing at 80 kHz to 6 MHz.
+- The 0.1 Ohm short with 100 nF: 61.9 deg and more (Miller mode, tt).
+- 1 nF in Miller mode: 62.8 deg and more.
+- 1 nF in none mode: 80 to 95 deg at 0.4 V, but 20 to 47 deg at 0.8 V, and at 0 V the loop crosses again at 5 to 12 MHz (-119 deg at ss_cold).
+- 1 nF in feed-forward mode: 28 to 46 deg.
+
+The last two are outside those modes' bands: 1 nF always counts Miller mode, and the regulation loop itself reads -34 to 26 deg at 1 nF in none and feed-forward modes (tt, 1 and 10 mA).
+
+``benches/short.sp`` applies the short from VOUT to ground in a forced mode, holds it for 60 us and releases it. The recovery time runs from the release until the output is back within 4% of the set level, and its bound is C x 0.9 V / I_lim + 50 us with I_lim the output current in the short. Core extracted, 0.9 V setting, no load:
+
+=========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
+Corner     Mode   Cout    Supply, mA  VOUT, mV     Peak, mA     Back, us  Bound, us  Over, mV
+=========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
+tt         2      100 nF  24.3        2.4          48.0         20.3      53.7       1.3
+ss_cold    2      100 nF  24.5        2.4          50.6         36.2      53.7       -3.0
+ff_hot     2      100 nF  24.0        2.4          31.1         9.9       53.8       14.3
+tt         1      1 nF    23.2        2.3          59.9         57.8      50.0       -0.7
+ss_cold    1      1 nF    23.1        2.3          72.5         75.2      50.0       -8.5
+ff_hot     1      1 nF    22.7        2.3          41.8         39.2      50.0       11.1
+=========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
+
+The peak is the output current just after the short is applied, while the limit's loop catches up. The supply current in the short varies by less than 13 nA peak to peak over its last 10 us, so the loop settles without ringing. With 1 Ohm (tt, feed-forward, 100 nF) the output sits at 23.9 mV and recovers in 19.7 us. The overshoot after release stays within 1.6% at every corner, and ff_hot's 14.3 mV in feed-forward mode is the output's own level at no load there (+1.6%). In Miller mode at 1 nF the output misses its bound at tt and ss_cold: on release the output charges 1 nF at the limit in about 40 ns, Cc then lifts GATE with VOUT until the pass turns off, and the output rises only as fast as the amplifier's 0.5 uA low level slews Cc (about 8 mV/us). This is the cause of Miller mode's load-step recovery too.
+
+With the limit the 100 nF start-up at tt (``startup.sp``, feed-forward mode, core extracted) peaks at 39.6 mA from the supply between RST_N release and the ripple window, against 62 mA without it, and still settles in 37.7 us. The output still steps ahead of the soft start, because the feed-forward cell sinks from GATE while the amplifier's inputs lie below its range; the limit only caps the current of that step.
