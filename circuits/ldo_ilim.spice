@@ -30,7 +30,9 @@ xpb pbl IBP VIN VIN sg13_lv_pmos w=1u l=2u ng=1
 xprc cmp IBP prl VIN sg13_lv_pmos w=4u l=0.5u ng=1
 xpr prl IBP VIN VIN sg13_lv_pmos w=1u l=2u ng=1
 
-* pull-up onto GATE, sized for the 250 uA that the amplifier's tracking tail sinks in none mode
+* pull-up onto GATE
+* It must source the saturated amplifier's whole sink in none mode, 114 to 159 uA in a short
+* (ss_cold and ff_hot), with its gate still 0.35 V or more above VSS.
 xpu GATE cmp VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Miller capacitor, 0.2 pF behind 100 kOhm

@@ -368,7 +368,7 @@ The failures record ("Compensation bands") holds the three redesigns of the thir
 The current limit as built
 --------------------------
 
-``circuits/ldo_ilim.spice`` holds the limit. A replica of 1/600 of the pass array (one finger of 1 um by 0.13 um against 15 devices of 40 um) has its gate on the pass gate (GATEP in the core), its source on VIN and its drain held at VOUT by a PMOS cascode. The cascode's gate comes from a diode on VOUT that runs at 1/8 of the cascode's current on 1/8 of its width, so both sit at the same source-gate voltage at every current and the replica sees the array's own drop. Below about 0.6 V of output the diode turns off and the replica's drain stays near 0.6 V while the array's drop keeps growing, so the limit rises by 19 to 31% from 0.864 V down to a short. A self-cascoded NMOS mirror divides the replica's current by 80 into the comparison node, where it meets 0.5 uA from ``ldo_bias`` (output IB_LIM). Above the limit that node falls and a PMOS from VIN pulls GATE up. A Miller capacitor of 0.2 pF behind 100 kOhm from GATE to the comparison node sets the loop's crossover. The cell is enabled with LOOP_EN in every mode.
+``circuits/ldo_ilim.spice`` holds the limit. A replica of 1/600 of the pass array (one finger of 1 um by 0.13 um against 15 devices of 40 um) has its gate on the pass gate (GATEP in the core), its source on VIN and its drain held at VOUT by a PMOS cascode. The cascode's gate comes from a diode on VOUT that runs at 1/8 of the cascode's current on 1/8 of its width, so both sit at the same source-gate voltage at every current and the replica sees the array's own drop. Below about 0.6 V of output the diode turns off and the replica's drain stays near 0.6 V while the array's drop keeps growing, so the limit rises by 19 to 31% from 0.864 V down to a short. A self-cascoded NMOS mirror divides the replica's current by 80 into the comparison node, where it meets the reference from ``ldo_bias`` (output IB_LIM, 0.41 to 0.52 uA over the corners). Above the limit that node falls and a PMOS from VIN pulls GATE up. A Miller capacitor of 0.2 pF behind 100 kOhm from GATE to the comparison node sets the loop's crossover. The cell is enabled with LOOP_EN in every mode.
 
 The cell draws 0.60 to 0.68 uA at no load (0.5 uA of it the reference) and adds 174 to 222 fF to GATE and 1.2 to 1.5 fF to GATEP while idle (``benches/ilim_idle.sp``, schematic). The replica and its diode add about 2 uA of ground current per mA of load.
 
