@@ -388,7 +388,7 @@ ff_hot     1     22.6     19.7      15.7
 ff_hot     2     23.8     20.8      19.6
 =========  ====  =======  ========  =========
 
-The lowest limit is 15.7 mA (ff_hot, Miller mode, 0.864 V) and the highest 26.6 mA. At 1.14 V and ss_cold the limit stays at 17.1 mA or more, so the 10 mA rows keep at least 7 mA of margin: the output error at 10 mA there moves by 0.0002% in each mode, and supply rejection at ss_cold by 0.02 dB or less. With 4.7 uF the output charges at the limit in 4.7 uF x 0.9 V / 15.7 mA = 270 us at most, which the timed wait in none mode (RAMP_LARGE_CYCLES, 400 us) covers with the soft start's 30 us and 100 us to spare.
+The lowest limit is 15.7 mA (ff_hot, Miller mode, 0.864 V) and the highest 26.6 mA. At 1.14 V and ss_cold the limit stays at 17.1 mA or more, so the 10 mA rows keep at least 7 mA of margin: the output error at 10 mA there moves by 0.0002% in each mode, and supply rejection at ss_cold by 0.02 dB or less. With 4.7 uF the output charges at the limit in 4.7 uF x 0.9 V / 15.7 mA = 270 us at most, which the timed wait in none mode (RAMP_LARGE_CYCLES, 400 us) covers with the soft start's 30 us and 100 us to spare. A short released with 4.7 uF in none mode is back within 4% after 180 to 184 us (below).
 
 The limit's loop runs from the pass gate through the replica, the mirror and the comparison node to the pull-up and back to GATE. ``benches/ilim_stb.sp`` breaks it between GATE and GATEP, where ``benches/stb.sp`` breaks the regulation loop, with the output shorted through 0.1 Ohm or held at 0, 0.4 and 0.8 V through 1 GH, so that the load takes the limit at DC and the capacitor alone loads VOUT in the sweep. In none and feed-forward modes the saturated amplifier's load-tracking tail sinks a current that grows with the pass current. That local loop closes inside the amplifier on GATE and cannot be broken from outside, so the loop read at the break has one pole in the right half plane, and its phase margin figure starts at 0 deg at DC instead of 180 deg. The closed loop is stable when that figure rises to a positive margin at the crossover.
 
@@ -402,7 +402,7 @@ Core extracted, every corner, the limit's loop holds:
 
 The last two are outside those modes' bands: 1 nF always counts Miller mode, and the regulation loop itself reads -34 to 26 deg at 1 nF in none and feed-forward modes (tt, 1 and 10 mA).
 
-``benches/short.sp`` applies the short from VOUT to ground in a forced mode, holds it for 60 us and releases it. The recovery time runs from the release until the output is back within 4% of the set level, and its bound is C x 0.9 V / I_lim + 50 us with I_lim the output current in the short. Core extracted, 0.9 V setting, no load:
+``benches/short.sp`` applies the short from VOUT to ground in a forced mode, holds it for 60 us and releases it (the 4.7 uF runs watch 300 us after release, the others 100 us). The recovery time runs from the release until the output is back within 4% of the set level, and its bound is C x 0.9 V / I_lim + 50 us with I_lim the output current in the short. Core extracted, 0.9 V setting, no load:
 
 =========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
 Corner     Mode   Cout    Supply, mA  VOUT, mV     Peak, mA     Back, us  Bound, us  Over, mV
@@ -413,6 +413,9 @@ ff_hot     2      100 nF  24.0        2.4          31.1         9.9       53.8  
 tt         1      1 nF    23.2        2.3          59.9         57.8      50.0       -0.7
 ss_cold    1      1 nF    23.1        2.3          72.5         75.2      50.0       -8.5
 ff_hot     1      1 nF    22.7        2.3          41.8         39.2      50.0       11.1
+tt         0      4.7 uF  25.9        2.6          50.3         182.6     215.6      0.3
+ss_cold    0      4.7 uF  26.9        2.7          48.9         179.5     209.4      -1.8
+ff_hot     0      4.7 uF  25.1        2.5          44.5         184.2     221.3      4.0
 =========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
 
 The peak is the output current just after the short is applied, while the limit's loop catches up. The supply current in the short varies by less than 13 nA peak to peak over its last 10 us, so the loop settles without ringing. With 1 Ohm (tt, feed-forward, 100 nF) the output sits at 23.9 mV and recovers in 19.7 us. The overshoot after release stays within 1.6% at every corner, and ff_hot's 14.3 mV in feed-forward mode is the output's own level at no load there (+1.6%). In Miller mode at 1 nF the output misses its bound at tt and ss_cold: on release the output charges 1 nF at the limit in about 40 ns, Cc then lifts GATE with VOUT until the pass turns off, and the output rises only as fast as the amplifier's 0.5 uA low level slews Cc (about 8 mV/us). This is the cause of Miller mode's load-step recovery too.
