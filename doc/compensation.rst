@@ -420,4 +420,4 @@ ff_hot     0      4.7 uF  25.1        2.5          44.5         184.2     221.3 
 
 The peak is the output current just after the short is applied, while the limit's loop catches up. The supply current in the short varies by less than 13 nA peak to peak over its last 10 us, so the loop settles without ringing. With 1 Ohm (tt, feed-forward, 100 nF) the output sits at 23.9 mV and recovers in 19.7 us. The overshoot after release stays within 1.6% at every corner, and ff_hot's 14.3 mV in feed-forward mode is the output's own level at no load there (+1.6%). In Miller mode at 1 nF the output misses its bound at tt and ss_cold: on release the output charges 1 nF at the limit in about 40 ns, Cc then lifts GATE with VOUT until the pass turns off, and the output rises only as fast as the amplifier's 0.5 uA low level slews Cc (about 8 mV/us). This is the cause of Miller mode's load-step recovery too.
 
-With the limit the 100 nF start-up at tt (``startup.sp``, feed-forward mode, core extracted) peaks at 39.6 mA from the supply between RST_N release and the ripple window, against 62 mA without it, and still settles in 37.7 us. The output still steps ahead of the soft start, because the feed-forward cell sinks from GATE while the amplifier's inputs lie below its range; the limit only caps the current of that step.
+With the limit the 100 nF start-up at tt (``startup.sp``, feed-forward mode, core extracted) peaks at 39.6 mA from the supply between RST_N release and the ripple window, against 62 mA without it, and still settles in 37.7 us. The output still steps ahead of the soft start, because the feed-forward cell sinks from GATE while the amplifier's inputs lie below its range; the limit only caps the current of that step. At ss_cold the peak is 40.1 mA and at ff_hot 31.8 mA. Because the capped step delivers less of the charge, the ss_cold start-up settles in 46.8 us against 45.7 us without the limit, and the output is 2.99% low when READY rises against 2.47% before.
