@@ -20,6 +20,11 @@ xdut vin 0 vout vref ibias vsel gate gate cmp cmp_en dis sense_en loop_en boost 
 + miller_clr miller_short minp_hi ss_done ldo_core
 xcout vout 0 bench_cout cout={mode == 1 ? 1n : (mode == 0 ? 4.7u : 100n)}
 
+* Start the sense block's source-off latch set, as a cold start leaves it
+* With DIS and the comparator both low, its cross-coupled pair is bistable, and the operating point
+* can find the midpoint, where both sides conduct about 18 uA. Either settled state draws nothing.
+.ic v(xdut.xsense.latch)={vdd} v(xdut.xsense.latchb)=0
+
 .control
 set num_threads=1
 save i(vsup) v(vout) v(cmp) v(ibias_level)

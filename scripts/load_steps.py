@@ -115,7 +115,7 @@ def main():
 
     print(f"load_steps: reading T1 and T2 from {RTL}", flush=True)
     values = mode_bounds.parameters(RTL.read_text())
-    config = signoff_runs.config_file(FOLDER / "load_steps.toml", [(BENCH, "benches/loadstep_modes.sp", 30)])
+    config = signoff_runs.SIGNOFF_CONFIG
     tasks = [(corner, mode, cout) for corner in CORNERS for mode, cout in mode_capacitors(values)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = list(pool.map(lambda task: run_case(config, *task), tasks))
