@@ -1,4 +1,4 @@
-loadstep_modes: 0.1 to 10 mA and back in 1 us, in a forced mode at any capacitor
+loadstep_modes: 0.1 to 10 mA and back, 1 us edges by default, in a forced mode at any capacitor
 .include build/logic/stdcells.spice
 .include circuits/ldo_core.spice
 .include benches/lib/run_mode.spice
@@ -11,7 +11,7 @@ xsup vsrc vin bench_supply
 xbias ibias vref 0 bench_bias ibias={ibias} vref={vref}
 
 * setting and mode
-.param step_mode=2 tup=10u thold=150u
+.param step_mode=2 tup=10u thold=150u edge=1u
 vvsel vsel_s 0 {vdd*vsel}
 xv1 vsel_b vsel_s vin 0 sg13g2_inv_1
 xv2 vsel vsel_b vin 0 sg13g2_inv_1
@@ -21,7 +21,7 @@ xdut vin 0 vout vref ibias vsel gate gate cmp cmp_en dis sense_en loop_en boost 
 + miller_clr miller_short minp_hi ss_done ldo_core
 xcout vout 0 bench_cout cout={cout}
 
-* step up at tup, down after thold
+* step up at tup, down after thold, each edge taking edge
 .param hold = {thold}
 .param tdown = {tup + hold}
 .param tend = {tdown + hold}
@@ -29,7 +29,7 @@ xcout vout 0 bench_cout cout={cout}
 .csparam tdown = {tdown}
 .csparam tend = {tend}
 .csparam vset = {0.8 + 0.1*vsel}
-iload vout 0 pwl(0 0.1m {tup} 0.1m {tup + 1u} 10m {tdown} 10m {tdown + 1u} 0.1m)
+iload vout 0 pwl(0 0.1m {tup} 0.1m {tup + edge} 10m {tdown} 10m {tdown + edge} 0.1m)
 
 .control
 set num_threads=1

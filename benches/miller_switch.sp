@@ -11,7 +11,7 @@ vshtb shtb 0 0
 vlevel vout 0 0.6
 vgate gate vout 10m
 
-xdut vin 0 gate vout en enb clr sht shtb ldo_miller
+xdut vin 0 gate vout en enb clr sht shtb top ldo_miller
 
 * GATE runs from about 0.38 V (ss_cold, 10 mA) to 0.17 V under VIN (ff_hot, no load) in Miller mode.
 .csparam level_top={vdd - 0.15}

@@ -4,6 +4,7 @@ poles: small-signal parameters of the loop at one mode and load, and the band-ed
 .include circuits/ldo_erramp.spice
 .include circuits/ldo_pass.spice
 .include circuits/ldo_miller.spice
+.include circuits/ldo_slew.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice
 .include circuits/ldo_divider.spice

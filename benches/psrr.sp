@@ -4,6 +4,7 @@ psrr: supply rejection at 10 mA, 0.9 V setting, 100 nF, feed-forward mode
 .include circuits/ldo_erramp.spice
 .include circuits/ldo_pass.spice
 .include circuits/ldo_miller.spice
+.include circuits/ldo_slew.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice
 .include circuits/ldo_divider.spice

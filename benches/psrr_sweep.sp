@@ -4,6 +4,7 @@ psrr_sweep: supply rejection from 10 Hz to 100 MHz at 10 mA, 0.9 V setting, 100 
 .include circuits/ldo_erramp.spice
 .include circuits/ldo_pass.spice
 .include circuits/ldo_miller.spice
+.include circuits/ldo_slew.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice
 .include circuits/ldo_divider.spice

@@ -12,7 +12,7 @@ Iibias 0 ibias {ibias}
 Ribias ibias 0 1meg
 
 * Bias block, pass current off
-Xbias vin_bias 0 ibias vout_bias 0 vin 0 vin ib_ea ib_ff ib_sense ib_ss ldo_bias
+Xbias vin_bias 0 ibias vout_bias 0 vin 0 vin ib_ea ib_ff ib_sense ib_ss ib_slew ldo_bias
 Vvout_bias vout_bias 0 0.9
 Vmeter ib_sense ibn 0
 
@@ -34,7 +34,7 @@ Vmen men 0 PWL(0 0 5u 0 5.001u {vdd})
 Vmenb menb 0 PWL(0 {vdd} 5u {vdd} 5.001u 0)
 Vmhi mhi 0 PWL(0 0 15u 0 15.001u {vdd})
 Vmhib mhib 0 PWL(0 {vdd} 15u {vdd} 15.001u 0)
-Xpass vin 0 ibias2 vout_pass men menb mhi mhib pass_ea pass_ff pass_sense pass_ss ldo_bias
+Xpass vin 0 ibias2 vout_pass men menb mhi mhib pass_ea pass_ff pass_sense pass_ss pass_slew ldo_bias
 Vvout_pass vout_pass 0 0.9
 Xpass_ea pass_ea pass_ea 0 0 sg13_lv_nmos w=2u l=1u
 Xpass_ff pass_ff pass_ff 0 0 sg13_lv_nmos w=2u l=1u

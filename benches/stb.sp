@@ -4,6 +4,7 @@ stb: loop gain broken at the pass gate, in the mode that start-up picks for the 
 .include circuits/ldo_erramp.spice
 .include circuits/ldo_pass.spice
 .include circuits/ldo_miller.spice
+.include circuits/ldo_slew.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice
 .include circuits/ldo_divider.spice

@@ -2,6 +2,7 @@
 
 * The kit's MOS models compute junction areas from w and ng when as, ad, ps and pd are left at 0.
 .subckt ldo_bias VIN VSS IBIAS VOUT MEN MENB MHI MHIB IB_EA IB_FF IB_SENSE IB_SS
++ IB_SLEW
 
 * Every mirror here is self-cascoded
 * Each lower device sits under an upper one of 16 times its W/L on the same gate. The lower drain then stays near 0.1 V whatever the output drain does, so the ratios need no trim. Every output needs about 0.25 V across it.
@@ -27,6 +28,10 @@ XMp4 psense pbias VIN VIN sg13_lv_pmos w=4u l=2u ng=2
 XMp10 IB_SS pbias pss VIN sg13_lv_pmos w=16u l=0.5u ng=2
 XMp5 pss pbias VIN VIN sg13_lv_pmos w=4u l=2u ng=2
 
+* Slew boost output, 0.25 uA
+XMslew_up IB_SLEW pbias pslew VIN sg13_lv_pmos w=2u l=0.5u ng=1
+XMslew_low pslew pbias VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1
+
 * Minimum pass current, 20 uA on MEN
 XMg1 IBIAS MEN gmin VSS sg13_lv_nmos w=1u l=0.13u
 XMg2 IBIAS MENB gmin VIN sg13_lv_pmos w=1u l=0.13u
@@ -51,6 +56,7 @@ xw_pea pea VSS cparasitic c=2f
 xw_pff pff VSS cparasitic c=2f
 xw_psense psense VSS cparasitic c=2f
 xw_pss pss VSS cparasitic c=2f
+xw_pslew pslew VSS cparasitic c=2f
 xw_gmin gmin VSS cparasitic c=5f
 xw_nmin nmin VSS cparasitic c=5f
 xw_ghigh ghigh VSS cparasitic c=5f

@@ -19,7 +19,8 @@ xi_minp    MINP_HIB      MINP_HI      VIN VSS sg13g2_inv_1
 xi_done    SS_DONEB      SS_DONE      VIN VSS sg13g2_inv_1
 
 * bias and reference
-xbias VIN VSS IBIAS VOUT LOOP_EN LOOP_ENB MINP_HI MINP_HIB IB_EA IB_FF IB_SENSE IB_SS ldo_bias
+xbias VIN VSS IBIAS VOUT LOOP_EN LOOP_ENB MINP_HI MINP_HIB IB_EA IB_FF IB_SENSE IB_SS
++ IB_SLEW ldo_bias
 xss   VIN VSS VREF IB_SS LOOP_EN LOOP_ENB SS_DONE SS_DONEB REF ldo_softstart
 
 * regulation loop
@@ -27,9 +28,12 @@ xss   VIN VSS VREF IB_SS LOOP_EN LOOP_ENB SS_DONE SS_DONEB REF ldo_softstart
 * The top level joins the two, and the stability bench breaks the loop between them.
 xea   VIN VSS FB REF GATE IB_EA LOOP_EN LOOP_ENB HI HIB BOOST BOOSTB ldo_erramp
 xpass VIN GATEP VOUT ldo_pass
-xmil  VIN VSS GATE VOUT MILLER_EN MILLER_ENB MILLER_CLR MILLER_SHORT MILLER_SHORTB ldo_miller
+xmil  VIN VSS GATE VOUT MILLER_EN MILLER_ENB MILLER_CLR MILLER_SHORT MILLER_SHORTB CC_TOP ldo_miller
 xff   VIN VSS VOUT GATE IB_FF FF_EN FF_ENB ldo_ffgm
 xdiv  VOUT FB VSEL VSELB VSS ldo_divider
+
+* slew boost on Cc's inner plate, Miller mode after the soft start
+xslew VIN VSS VOUT CC_TOP IB_SLEW MILLER_EN MILLER_ENB SS_DONE SS_DONEB ldo_slew
 
 * start-up sense
 xsense VIN VSS VOUT VREF IB_SENSE SENSE_EN SENSE_ENB CMP_EN CMP_ENB DIS DISB CMP ldo_sense

@@ -16,7 +16,7 @@ LIMITS = Path("signoff/ldo.limits.toml")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOADS_MA = [0, 1, 2, 5, 10]
 SWEEP_NF = [10, 15, 22, 33, 68, 100, 150, 220]
-CELLS = ["ldo_pass", "ldo_erramp", "ldo_miller", "ldo_ffgm", "ldo_sense", "ldo_divider", "ldo_softstart", "ldo_bias"]
+CELLS = ["ldo_pass", "ldo_erramp", "ldo_miller", "ldo_ffgm", "ldo_sense", "ldo_divider", "ldo_softstart", "ldo_bias", "ldo_slew"]
 
 # The step comes 100 us after READY, so that every mode steps in RUN.
 STEP_AFTER_READY_US = 100.0

@@ -12,13 +12,14 @@ vea ib_ea 0 0.5
 vff ib_ff 0 0.5
 vsense ib_sense 0 0.5
 vss ib_ss 0 0.5
+vslew ib_slew 0 0.5
 
 vout vout 0 @VSET@
 vmen men 0 {vdd}
 vmenb menb 0 0
 vmhi mhi 0 0
 vmhib mhib 0 {vdd}
-xdut vin 0 ibias vout men menb mhi mhib ib_ea ib_ff ib_sense ib_ss ldo_bias
+xdut vin 0 ibias vout men menb mhi mhib ib_ea ib_ff ib_sense ib_ss ib_slew ldo_bias
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ vzero zero 0 0
 
 xea vin 0 inp inn gate ibn_ea one zero hi hib bst bstb ldo_erramp
 xpass vin gate vout ldo_pass
-xmil vin 0 gate vout men menb zero sht shtb ldo_miller
+xmil vin 0 gate vout men menb zero sht shtb top ldo_miller
 xff vin 0 vout gate ibn_ff ffen ffenb ldo_ffgm
 
 .control

@@ -10,7 +10,7 @@ vsht sht 0 0
 vshtb shtb 0 {vdd}
 vout vout 0 @VSET@
 vgate gate 0 dc @GATE_LEVEL@ ac 1
-xdut vin 0 gate vout en enb clr sht shtb ldo_miller
+xdut vin 0 gate vout en enb clr sht shtb top ldo_miller
 
 .control
 set num_threads=1
