@@ -16,15 +16,15 @@ xpd pb pb VIN VIN sg13_lv_pmos w=4u l=1u ng=1
 xpt pbb pbb pb VIN sg13_lv_pmos w=32u l=1u ng=8
 
 * coupling from VOUT, 0.5 pF each, bottom plates on VOUT
-xcp gp VOUT cap_cmim w=18.3u l=18.3u
-xcn gn VOUT cap_cmim w=18.3u l=18.3u
+xcp gp VOUT cap_cmim w=25.8u l=25.8u
+xcn gn VOUT cap_cmim w=25.8u l=25.8u
 
 * detector gate bias, about 1 nA
 * Each gate reaches its diode through a device at 1/270 of the upper diode's W/L on the same
 * gate voltage, so its conductance follows the bias current (near 36 nS, 14 us with 0.5 pF).
 * Off-current pseudo-resistors lost to gate and junction leakage here (87 mV offset at ss_cold).
-xrp gp pbb pb VIN sg13_lv_pmos w=0.15u l=40u ng=1
-xrn gn nt nb VSS sg13_lv_nmos w=0.15u l=40u ng=1
+xrp gp pbb pb VIN sg13_lv_pmos w=0.15u l=10u ng=1
+xrn gn nt nb VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * reference gates, high-passed near 0.5 us
 xcf nb VOUT cap_cmim w=18.3u l=18.3u
