@@ -7,7 +7,9 @@ xen IBN EN nt VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xnoff nt ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpoff pb EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* bias diodes, 0.25 uA, two in each stack
+* bias diodes, 0.25 uA in each stack
+* Every ratioed device is built from the same unit finger (NMOS 2u/1u, PMOS 4u/1u) in weak
+* inversion, because the detector thresholds are set by these ratios alone.
 xnd nb nb VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 xnt nt nt nb VSS sg13_lv_nmos w=16u l=1u ng=4
 xnm nm nb VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -15,27 +17,35 @@ xnc pbb nt nm VSS sg13_lv_nmos w=16u l=1u ng=4
 xpd pb pb VIN VIN sg13_lv_pmos w=4u l=1u ng=1
 xpt pbb pbb pb VIN sg13_lv_pmos w=32u l=1u ng=8
 
-* coupling from VOUT, 0.5 pF each, bottom plates on VOUT
+* detector gates, 1 pF from VOUT
+* The bottom plates sit on VOUT. About 0.9 of a VOUT step reaches each gate.
 xcp gp VOUT cap_cmim w=25.8u l=25.8u
 xcn gn VOUT cap_cmim w=25.8u l=25.8u
 
-* detector gate bias, about 1 nA
-* Each gate reaches its diode through a device at 1/270 of the upper diode's W/L on the same
-* gate voltage, so its conductance follows the bias current (near 36 nS, 14 us with 0.5 pF).
-* Off-current pseudo-resistors lost to gate and junction leakage here (87 mV offset at ss_cold).
+* detector gate bias
+* Each gate reaches its diode through a long narrow device on the upper diode's gate, so its
+* conductance follows the bias current. A 20 mV step of VOUT decays with 10 to 43 us on gn and
+* 60 us or more on gp over the corners. Devices held at zero VGS instead left gp 37 to 87 mV
+* off its diode at tt and ss_cold (gate and junction leakage). At l=40u the extracted core
+* found no operating point at ss_cold with 15 nF.
 xrp gp pbb pb VIN sg13_lv_pmos w=0.15u l=10u ng=1
 xrn gn nt nb VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
-* reference gates, high-passed near 0.5 us
+* reference diodes, 0.5 pF from VOUT
+* The diode's own 1/gm high-passes VOUT at about 70 ns onto each reference. A fast fall then
+* weakens the fall reference, and the turn of VOUT strengthens it, which stops the boost before
+* the pass overshoots. Without it 15 nF cycled between the two detectors at 0.6 us, 40 mV.
 xcf nb VOUT cap_cmim w=18.3u l=18.3u
 xcr pb VOUT cap_cmim w=18.3u l=18.3u
 
-* hold the gates at their diodes until ARM
+* hold the detector gates on their diodes until ARM
 * The soft start moves VOUT by its whole level, which would otherwise fire the rise side.
 xhp gp ARM pb VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 xhn gn ARMB nb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * fall detector, 0.5 uA against 1 uA
+* Both NMOS drains are cascoded from nt, because weak-inversion DIBL at l=1u raised their
+* currents by up to 1.9 times with the drain near a rail.
 xdp yp gp VIN VIN sg13_lv_pmos w=8u l=1u ng=2
 xfr yf nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xfc yp nt yf VSS sg13_lv_nmos w=16u l=0.5u ng=4
@@ -48,10 +58,15 @@ xrr yn pb VIN VIN sg13_lv_pmos w=16u l=1u ng=4
 xroff yn EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * sink from TOP on a fall
+* 3.7 kOhm in the source holds the sink at 60 to 110 uA (TOP at 0.6 V, ss_cold to ff_hot).
+* The device stays 1 um wide to keep its leakage into TOP at 105 C to a few nA.
 xsink TOP yp sn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xrsn sn VSS VSS rppd w=1u l=14u
 
 * source into TOP on a rise
+* The source is a replica of 1/30 of the pass array with its gate on TOP, so it fades as the
+* pass turns off. A fixed source drove GATE to VIN on release, and 15 nF then cycled between
+* the detectors at light load.
 xsrc TOP yn sp VIN sg13_lv_pmos w=2u l=0.13u ng=1
 xrep sp TOP VIN VIN sg13_lv_pmos w=20u l=0.13u ng=4
 
