@@ -17,19 +17,19 @@ xnc pbb nt nm VSS sg13_lv_nmos w=16u l=1u ng=4
 xpd pb pb VIN VIN sg13_lv_pmos w=4u l=1u ng=1
 xpt pbb pbb pb VIN sg13_lv_pmos w=32u l=1u ng=8
 
-* detector gates, 1 pF from VOUT
+* detector gates, 2 pF from VOUT
 * The bottom plates sit on VOUT. About 0.9 of a VOUT step reaches each gate.
-xcp gp VOUT cap_cmim w=25.8u l=25.8u
-xcn gn VOUT cap_cmim w=25.8u l=25.8u
+xcp gp VOUT cap_cmim w=36.5u l=36.5u
+xcn gn VOUT cap_cmim w=36.5u l=36.5u
 
 * detector gate bias
 * Each gate reaches its diode through a long narrow device on the upper diode's gate, so its
-* conductance follows the bias current. A 20 mV step of VOUT decays with 10 to 43 us on gn and
-* 60 us or more on gp over the corners. Devices held at zero VGS instead left gp 37 to 87 mV
-* off its diode at tt and ss_cold (gate and junction leakage). At l=40u the extracted core
-* found no operating point at ss_cold with 15 nF.
-xrp gp pbb pb VIN sg13_lv_pmos w=0.15u l=10u ng=1
-xrn gn nt nb VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* conductance follows the bias current. A 20 mV step of VOUT decays with 10 to 93 us on gn and
+* 53 us or more on gp over the corners. Devices held at zero VGS instead left gp 37 to 87 mV
+* off its diode at tt and ss_cold (gate and junction leakage). Longer devices (10u with 1 pF,
+* 40u with 0.5 pF) left the extracted core without an operating point at ss_cold.
+xrp gp pbb pb VIN sg13_lv_pmos w=0.15u l=4u ng=1
+xrn gn nt nb VSS sg13_lv_nmos w=0.15u l=4u ng=1
 
 * reference diodes, 0.5 pF from VOUT
 * The diode's own 1/gm high-passes VOUT at about 70 ns onto each reference. A fast fall then
