@@ -24,7 +24,7 @@ xcn gn VOUT cap_cmim w=36.5u l=36.5u
 
 * detector gate bias
 * Each gate reaches its diode through a long narrow device on the upper diode's gate, so its
-* conductance follows the bias current. A 20 mV step of VOUT decays with 10 to 93 us on gn and
+* conductance follows the bias current. A 20 mV step of VOUT decays with 9.7 to 93 us on gn and
 * 53 us or more on gp over the corners. Devices held at zero VGS instead left gp 37 to 87 mV
 * off its diode at tt and ss_cold (gate and junction leakage). Longer devices (10u with 1 pF,
 * 40u with 0.5 pF) left the extracted core without an operating point at ss_cold.
