@@ -5,6 +5,7 @@ ilim_stb: current limit loop broken at the pass gate, output shorted or charging
 .include circuits/ldo_pass.spice
 .include circuits/ldo_ilim.spice
 .include circuits/ldo_miller.spice
+.include circuits/ldo_slew.spice
 .include circuits/ldo_ffgm.spice
 .include circuits/ldo_sense.spice
 .include circuits/ldo_divider.spice
