@@ -16,10 +16,11 @@ xvbdis vb ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xvpbdis vpb EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input network
-* Rf Cf is 0.5 us (4 pF, 125 kOhm), which puts the lead zero near 50 kHz for the
-* 1 mA crossovers at 330 nF and above. A longer time constant cost the 10 mA cases
-* at 10 to 22 nF.
-xcf1 VOUT in cap_cmim w=51.6u l=51.6u
+* Rf Cf is 0.63 us (5 pF, 125 kOhm), which puts the lead zero near 40 kHz at no
+* load and 70 kHz at 10 mA. At 4 pF the doublet sat too high for the 10 mA
+* crossovers at 1 to 4.7 uF once Cl was 45 pF (46.5 deg at 4.7 uF, ff_hot, against
+* 48.8); 5 pF cost about 1 deg from 15 to 330 nF.
+xcf1 VOUT in cap_cmim w=57.7u l=57.7u
 xrf in vb VSS rppd w=1u l=477u
 
 * tail and pair
@@ -62,9 +63,10 @@ xso out ENB GATE VIN sg13_lv_pmos w=10u l=0.13u ng=2
 xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * lag-lead to VIN
-* Rl 9 kOhm and Cl 30 pF hold GATE resistive from about 15 kHz (Re Cl) to
-* 590 kHz (Rl Cl), where the 10 mA and mid-band crossovers lie. 6 kOhm lost
-* margin at 47 to 100 nF, and 20 pF at 100 to 330 nF (both ff_hot).
+* Rl 9 kOhm and Cl 45 pF hold GATE resistive from about 10 kHz (Re Cl) to
+* 390 kHz (Rl Cl), where the 10 mA crossovers from 15 nF up lie. With 30 pF the
+* zero sat at 590 kHz, above the 10 mA crossovers at 150 nF to 1 uF, which read
+* 41.9 to 44.2 deg at ff_hot. 6 kOhm lost margin at 47 to 100 nF (ff_hot).
 * The switch sits at the resistor's far end. Cl is held at VIN while the switch
 * is open, because a floating Cl left the none-mode operating point at ss_cold
 * without a solution. The switch is 0.3 um long to keep its leakage from that
@@ -72,9 +74,9 @@ xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xrl GATE ll VSS rppd w=1u l=34u
 xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.3u ng=1
 xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.3u ng=1
-xcl1 lc VIN cap_cmim w=70.5u l=70.5u
-xcl2 lc VIN cap_cmim w=70.5u l=70.5u
-xcl3 lc VIN cap_cmim w=70.5u l=70.5u
-xcl4 lc VIN cap_cmim w=70.5u l=70.5u
+xcl1 lc VIN cap_cmim w=86.3u l=86.3u
+xcl2 lc VIN cap_cmim w=86.3u l=86.3u
+xcl3 lc VIN cap_cmim w=86.3u l=86.3u
+xcl4 lc VIN cap_cmim w=86.3u l=86.3u
 xlcdis lc EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ldo_ffgm
