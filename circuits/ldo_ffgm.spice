@@ -42,10 +42,15 @@ xpob po d1 VIN VIN sg13_lv_pmos w=96u l=0.5u ng=12
 * trim splits that error between no load and full load. The upper devices are
 * wide so that the sink's output conductance to VSS stays near 0.3 uS, which
 * keeps GATE following VIN for supply rejection at 10 mA, ss_cold.
-xpd2 d2 d2 p2 VIN sg13_lv_pmos w=64u l=0.5u ng=8
-xpd2b p2 d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
-xpf n2 d2 pf VIN sg13_lv_pmos w=64u l=0.5u ng=8
-xpfb pf d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
+* The fold is 1.5 um long because its drain sees the whole supply step and the
+* NMOS mirror triples what it lets through. At 0.5 um the cell's sink rose
+* 0.7 uA/V over its source at 10 mA, ff_hot, which held the supply rejection at
+* 36.2 dB there (38.2 dB at 1.5 um). A longer fold loads d2 further and costs
+* margin at 15 to 22 nF, 10 mA.
+xpd2 d2 d2 p2 VIN sg13_lv_pmos w=192u l=1.5u ng=24
+xpd2b p2 d2 VIN VIN sg13_lv_pmos w=96u l=1.5u ng=12
+xpf n2 d2 pf VIN sg13_lv_pmos w=192u l=1.5u ng=24
+xpfb pf d2 VIN VIN sg13_lv_pmos w=96u l=1.5u ng=12
 xnd n2 n2 nn VSS sg13_lv_nmos w=65.28u l=1u ng=8
 xndb nn n2 VSS VSS sg13_lv_nmos w=4.08u l=8u ng=1
 xno sn n2 no VSS sg13_lv_nmos w=192u l=1u ng=24
