@@ -87,7 +87,7 @@ The changed design
 The fourth design makes the changes of the plan's last column in the three blocks. Each block's sizes and their reasons are beside its devices in ``circuits/``.
 
 - **Error amplifier** (``ldo_erramp``). A replica of 1/1200 of the pass array on GATE carries 9 to 10 uA at 10 mA and under 0.3 uA at no load, and feeds it 1:1.5 into the high level's tail in none mode and 1:1 into the boost level's in feed-forward mode, where a larger beta Gm would shrink the cell's lead doublet. The loop through the replica lowers Re rather than raising it (its gain read -0.3 to -0.4 at 10 mA and about -0.1 at 1 mA on the 1:1 mirror, from Re with the replica's gate held and free), and it left the gate pole where it was. The low level has its own pair at 0.5 uA with 57 kOhm in each source, and the off tails are cut at their drains, so that Gm at the low level reads 5.8 to 6.4 uS at every corner.
-- **Feed-forward cell** (``ldo_ffgm``). Rf Cf is 125 kOhm and 4 pF (0.5 us), the pair of gm_f = 171 to 228 uS runs in weak inversion at 5.5 uA a side, and its current reaches GATE whole through folded 1:3 mirrors, so g_ff = 3 gm_f. Feed-forward mode switches in the lag-lead Rl = 9 kOhm (rppd) and Cl = 30 pF (cap_cmim to VIN), with the switch at the resistor's far end.
+- **Feed-forward cell** (``ldo_ffgm``). Rf Cf is 125 kOhm and 5 pF (0.63 us), the pair of gm_f = 171 to 228 uS runs in weak inversion at 5.5 uA a side, and its current reaches GATE whole through folded 1:3 mirrors, so g_ff = 3 gm_f. Feed-forward mode switches in the lag-lead Rl = 9 kOhm (rppd) and Cl = 45 pF (cap_cmim to VIN), with the switch at the resistor's far end. The fold's PMOS mirror is 1.5 um long, because its output sees the whole supply step. Cf was 4 pF and Cl 30 pF until feed-forward was made to hold above its band (see "Feed-forward above its band, as built").
 - **Miller path** (``ldo_miller``). Cc = 60 pF and Rz = 10 kOhm, with the transmission gate (40 um and 80 um) at the GATE end, so that the other modes see only the gate's junctions.
 
 The loop parameters that ``make poles`` reads from the changed circuits, over tt, ss_cold and ff_hot, both settings (schematic; Rs and Cs are the branch that the mode switches onto GATE, read from GATE's admittance at 10 MHz and 10 kHz):
@@ -170,7 +170,7 @@ In none mode GATE stays within 0.5 pF of the pass array's own only at no load at
 Where the bands end
 -------------------
 
-Worst margin over 0, 1 and 10 mA and both settings, from the three sweeps on the extracted core (``make pm-sweep``). The none and feed-forward modes ran again at every corner after the high level's replica mirror went to 1:1.5 (``scripts/pm_sweep.py --modes 0,2``), all with the bench's 1 TOhm shunt. The Miller rows were kept from the runs before: in Miller mode the replica, both its mirrors and the switch to the new one are off, so the change reaches no node of that loop. Of those, tt and ss_cold ran without the shunt and ff_hot with it; six tt points run again with it moved by at most 0.01 deg. Against the runs before the 1:1.5 mirror, feed-forward moved by at most 0.3 deg at any point (ff_hot) and none rose by up to 7.2 deg.
+Worst margin over 0, 1 and 10 mA and both settings, from the three sweeps on the extracted core (``make pm-sweep``). The none and feed-forward modes ran again at every corner after the high level's replica mirror went to 1:1.5 (``scripts/pm_sweep.py --modes 0,2``), all with the bench's 1 TOhm shunt. The Miller rows were kept from the runs before: in Miller mode the replica, both its mirrors and the switch to the new one are off, so the change reaches no node of that loop. Of those, tt and ss_cold ran without the shunt and ff_hot with it; six tt points run again with it moved by at most 0.01 deg. Against the runs before the 1:1.5 mirror, feed-forward moved by at most 0.3 deg at any point (ff_hot) and none rose by up to 7.2 deg. The row for feed-forward above its bottom edge was measured after Cl went to 45 pF, Cf to 5 pF and the cell's fold to 1.5 um, with the stability bench run directly on the E6 steps from 22 nF to 4.7 uF (1 and 10 mA at tt and ss_cold, and 0, 1 and 10 mA at ff_hot). The other rows, ``doc/results/pm_sweep_CORNER.csv`` and ``doc/results/bands.csv`` still hold the figures from before that change.
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +197,9 @@ Worst margin over 0, 1 and 10 mA and both settings, from the three sweeps on the
      - 40.9 deg at 6.8 nF, 46.9 at 10 nF
    * - Feed-forward, above the bottom edge
      - 1 and 10 mA
-     - 45.3 deg at 470 nF, the least from 15 nF to 4.7 uF
-     - 48.5 deg at 470 and 680 nF, the least from 15 nF to 4.7 uF
-     - 46.1 to 46.8 deg from 33 to 100 nF (1 mA, and 10 mA at 100 nF); 41.9 deg at 330 nF, under 45 from 150 nF to 1 uF (10 mA)
+     - 50.4 deg at 680 nF, the least from 22 nF to 4.7 uF at 1 and 10 mA
+     - 52.7 deg at 22 nF, the least from 22 nF to 4.7 uF at 1 and 10 mA
+     - 50.8 deg at 68 and 100 nF (1 mA); 45.9 deg at 680 nF, the least from 22 nF to 4.7 uF (10 mA)
    * - None, bottom
      - 10 mA
      - 37.9 deg at 68 nF, 45.3 at 100 nF
@@ -262,15 +262,15 @@ In feed-forward mode the amplifier runs at its boost level, the cell adds g_ff =
 
     Y_gate(s) = 1/Re + s Cg + s Cl / (1 + s Rl Cl)
 
-so GATE has a pole at 1 / (2 pi Re (Cl + Cg)) (15 to 33 kHz, the gate's 3 dB point above), turns resistive at the lag-lead's zero 1 / (2 pi Rl Cl) (550 to 790 kHz over the corners, with the switch in Rl) and stays at about Rl up to 1 / (2 pi Rl Cg), above 10 MHz. The cell's path gives the lead zero
+so GATE has a pole at 1 / (2 pi Re (Cl + Cg)) (the gate's 3 dB point above, which Cl at 45 pF lowers by about a third), turns resistive at the lag-lead's zero 1 / (2 pi Rl Cl) (about 390 kHz nominal, with the switch in Rl) and stays at about Rl up to 1 / (2 pi Rl Cg), above 10 MHz. The cell's path gives the lead zero
 
     z_f = 1 / (2 pi (1 + g_ff / (beta Gm)) Rf Cf)
 
-under its pole at 1 / (2 pi Rf Cf), about 318 kHz: about 41 to 50 kHz at no load and 72 to 87 kHz at 10 mA, where the load-tracking tail has raised beta Gm.
+under its pole at 1 / (2 pi Rf Cf), about 255 kHz: about 33 to 40 kHz at no load and 58 to 70 kHz at 10 mA, where the load-tracking tail has raised beta Gm.
 
-- **Bottom edge, 10 mA.** gm_p is 75 to 82 mS and the crossover lies at 2.3 to 3.5 MHz at 15 nF, where GATE is the resistor Rl and the cell's lead has ended: the loop is the output's pole and the small phase of Cg against Rl, with Re's share of gain cut to Rl / Re. That holds 47.9 deg and more at 15 nF at every corner, and falls under 45 deg at 10 nF (tt and ss_cold) and 6.8 nF (ff_hot), where the crossover climbs towards the cell's and the mirrors' own poles.
-- **Mid band at ff_hot, 10 mA.** From 150 nF to 1 uF the crossover lies at 430 to 130 kHz, between GATE's pole and the lag-lead's zero, where GATE acts as a capacitor and both nodes lag. The lead there comes only from the cell's doublet, whose spread 1 + g_ff / (beta Gm) is 3.7 at ff_hot and 10 mA (the tail's 9 to 10 uA raises beta Gm), against 6.6 at no load. That dip reads 41.9 to 44.2 deg. At tt and ss_cold the same region holds 45.3 and 48.5 deg. With T2 = 27 none mode takes 150 nF and up, so this dip lies outside feed-forward's band; it is reached only after a reset shorter than the minimum RST_N low time, which shortens a large capacitor's count.
-- **Top, 4.7 uF.** The crossover falls under GATE's pole and the margin rises again: 52.5 to 57.2 deg at 4.7 uF.
+- **Bottom edge, 10 mA.** gm_p is 75 to 82 mS and the crossover lies at 2.3 to 3.5 MHz at 15 nF, where GATE is the resistor Rl and the cell's lead has ended: the loop is the output's pole and the small phase of Cg against Rl, with Re's share of gain cut to Rl / Re. That held 47.9 deg and more at 15 nF at every corner, and fell under 45 deg at 10 nF (tt and ss_cold) and 6.8 nF (ff_hot), where the crossover climbs towards the cell's and the mirrors' own poles, with Cl at 30 pF. With Cl at 45 pF, 15 nF reads 52.5 deg at ff_hot (10 mA, 0.8 V) and 22 nF 52.7 deg and more at every corner; 15 nF at tt and ss_cold and the capacitors below it were not run again.
+- **Mid band at ff_hot, 10 mA.** From 150 nF to 1 uF the crossover lies at 400 to 116 kHz, between GATE's pole and the lag-lead's zero, where GATE acts as a capacitor and both nodes lag. The lead there comes from the cell's doublet, whose spread 1 + g_ff / (beta Gm) is 3.7 at ff_hot and 10 mA (the tail's 9 to 10 uA raises beta Gm) against 6.6 at no load, and from the lag-lead's zero, which Cl at 45 pF brought down to about 390 kHz. That dip reads 45.9 to 50.1 deg (41.9 to 44.2 deg with Cl at 30 pF and Cf at 4 pF). At tt and ss_cold the same region holds 50.4 and 54.1 deg and more. With T2 = 27 none mode takes 150 nF and up, so this dip lies outside feed-forward's band; it is reached only after a reset shorter than the minimum RST_N low time, which shortens a large capacitor's count.
+- **Top, 4.7 uF.** The crossover falls towards GATE's pole and the margin rises again: 49.7 deg and more at 4.7 uF and 10 mA over the corners (ff_hot, 0.8 V, the least). Cl lowers GATE's pole, so this end binds the size of Cl once the doublet sits low enough.
 
 None mode at full load
 ----------------------
@@ -347,10 +347,81 @@ The loop above is small-signal. Three large-signal cases are outside it: Miller 
 
 **Feed-forward above its band.** Feed-forward must hold 45 deg from its own band up to 4.7 uF at every corner and load, because a short count only moves a large capacitor down into it. At ff_hot and 10 mA the crossover at 150 nF to 1 uF lies at 130 to 430 kHz, between GATE's pole (15 to 33 kHz) and the lag-lead's zero (550 to 790 kHz), where the lead comes only from the cell's doublet. Its spread 1 + g_ff / (beta Gm) is 3.7 at ff_hot and 10 mA, where the load-tracking tail raises beta Gm, against 6.6 at no load. Two levers move that dip up: a smaller share of the replica's current into the boost tail at 10 mA (a spread of about 5 from a 1:2 mirror in place of 1:1), and the lag-lead's zero lowered towards the crossover (a larger Rl or Cl), which the bottom edge at 10 mA and 15 to 22 nF bounds. The band table gains, at each corner, the capacitors that count T1 - 1, T1, T2 - 1 and T2 there, from the count map, so that no handover falls between two grid points. The locked capacitors aim at 48 deg without mismatch and supply rejection at DC at 38 dB at every corner, which leaves room for 3 sigma of mismatch (design review, finding 46).
 
+Feed-forward above its band, as built
+-------------------------------------
+
+Of the plan's two levers the lag-lead's zero was taken, and the doublet was moved down to meet it. Cl is 45 pF, which puts 1 / (2 pi Rl Cl) near 390 kHz, and Cf is 5 pF, which puts the cell's lead zero near 40 kHz at no load and 70 kHz at 10 mA. The 1:1 mirror of the replica into the boost tail stays, because with 1:2 the smaller tail raised Re and lowered GATE's pole, and 4.7 uF at 10 mA fell to 42.8 deg (ff_hot, 0.8 V). A larger Cl lowers GATE's pole too, which is why Cf moved with it: with Cl at 45 pF and Cf at 4 pF, 4.7 uF at 10 mA read 46.5 deg at ff_hot, against 49.7 deg with 5 pF.
+
+Feed-forward mode at ff_hot, forced, extracted (worst of the two settings; the stability bench run on each capacitor):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - 22 nF
+     - 47 nF
+     - 100 nF
+     - 150 nF
+     - 220 nF
+     - 330 nF
+     - 470 nF
+     - 680 nF
+     - 1 uF
+     - 2.2 uF
+     - 4.7 uF
+   * - 1 mA
+     - 55.0
+     - 51.5
+     - 50.8
+     - 51.2
+     - 51.5
+     - 51.5
+     - 51.1
+     - 50.9
+     - 51.4
+     - 55.8
+     - 64.4
+   * - 10 mA
+     - 55.0
+     - 56.4
+     - 52.7
+     - 50.1
+     - 48.0
+     - 46.5
+     - 46.0
+     - 45.9
+     - 46.1
+     - 47.0
+     - 49.7
+
+No load reads 91.0 deg and more. The 10 mA crossover falls from 1.7 MHz at 22 nF to 42 kHz at 4.7 uF, and the least margin, 45.9 deg at 680 nF, lies where it passes between the cell's doublet and the lag-lead's zero. At tt and ss_cold the least over the same capacitors at 1 and 10 mA is 50.4 deg (680 nF, 10 mA) and 52.7 deg (22 nF, 10 mA).
+
+The fold of the cell's sink mirror (xpd2, xpf and their lower devices) is 1.5 um long, three times its former length at the same W/L. Its PMOS output sees the whole supply step, because its drain sits on the NMOS diode, and the 1:3 NMOS mirror triples what it lets through. At 0.5 um the cell's sink rose 0.7 uA/V over its source at 10 mA and ff_hot, and the amplifier had to absorb that with its input. Supply rejection at DC (10 mA, 1.14 V, 0.9 V, 100 nF, feed-forward mode, extracted) now reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Before the change
+     - 37.9 dB
+     - 37.6 dB
+     - 36.2 dB
+   * - After
+     - 40.1 dB
+     - 38.3 dB
+     - 38.2 dB
+
+At 100 kHz it falls from 26.9 to 29.0 dB to 25.2 to 26.5 dB, most of it with the larger Cl (27.4 dB at ff_hot with Cl alone changed), and at 1 MHz it reads 20.9 to 23.0 dB. Each 0.5 um of the fold's length cost about 1 deg at 15 and 22 nF and 10 mA (ff_hot). A fold of 2 um gave 38.4 dB at ff_hot on the schematic, but its gate area would put about 10 pF on d2, a pole near 3 MHz where those crossovers lie, and it was not taken.
+
+The longer fold also changed the cell's DC balance. In feed-forward mode without mismatch the output error moved by +0.13 to +0.47% (the most at no load at tt), and it now spans -1.14 to +1.99% (ff_hot, no load, 1.32 V) against -1.38 to +1.86% before (``dcreg``, 0 and 10 mA, 1.14 and 1.32 V, both settings, tt, ss_cold and ff_hot). The quiescent current at tt in feed-forward mode reads 111.65 uA, against 111.8 uA before.
+
 The band table and the thresholds
 ---------------------------------
 
-The count map (``make count-map``, ``doc/results/count_map.csv``) gives 1 to 4.7 nF a count of 2 at every corner, 15 nF 4 or 5, 22 nF 5 to 7 over the seeds at tt, 33 nF 7 to 9, 100 nF 20 to 22 and, in the map made under T2 = 55, 150 nF 30 to 33 over the corners. Ranking every pair of thresholds on the band table of the fourth design's sweeps and that map puts every T1 from 5 to 8 with every T2 from 23 to 30 first, all rows at 45 deg or more and the worst 46.1 deg. T1 = 6 keeps one count between 15 nF and the threshold, with 22 nF on either side, where Miller reads 52.6 deg and more and feed-forward 48.6 deg and more; T2 = 26 and T2 = 27 both sit in the middle of the gap between 100 and 150 nF (three counts to one side, four to the other), and T2 = 27 was taken because it also keeps 100 nF in feed-forward mode in the logic bench, which runs its large capacitors with the comparator 1 us late (the sense block's comparator measures 14 to 19 ns, ``sense_cmp``). The map was then made again under T2 = 26 (its runs straddled the change to the high level's replica mirror, which sits in the amplifier, off until LOOP_EN rises after the count): every nominal count under 26 came out the same, and the seeds at tt spread 22 nF over 5 to 7 against 5 to 6 before, on the same side of both thresholds. Its capacitors from 150 nF up, which saturate at T2, were then run again under T2 = 27 (``scripts/count_map.py --only``, merged into the same table): every nominal count from 150 nF up saturated at 27, and of the 20 seeds at 150 nF at tt one counted 26, against a nominal count of 31 in the map made under T2 = 55, so it latches feed-forward (49.2 deg at tt). Mismatch at 150 nF thus spans most of the gap between the two capacitors' nominal counts. The seeds ran at tt only; the same spread at ff_hot, where feed-forward reads 43.9 deg at 150 nF, is not in the table, and stays on the pending list with ``ff_above_band``.
+The count map (``make count-map``, ``doc/results/count_map.csv``) gives 1 to 4.7 nF a count of 2 at every corner, 15 nF 4 or 5, 22 nF 5 to 7 over the seeds at tt, 33 nF 7 to 9, 100 nF 20 to 22 and, in the map made under T2 = 55, 150 nF 30 to 33 over the corners. Ranking every pair of thresholds on the band table of the fourth design's sweeps and that map puts every T1 from 5 to 8 with every T2 from 23 to 30 first, all rows at 45 deg or more and the worst 46.1 deg. T1 = 6 keeps one count between 15 nF and the threshold, with 22 nF on either side, where Miller reads 52.6 deg and more and feed-forward 48.6 deg and more; T2 = 26 and T2 = 27 both sit in the middle of the gap between 100 and 150 nF (three counts to one side, four to the other), and T2 = 27 was taken because it also keeps 100 nF in feed-forward mode in the logic bench, which runs its large capacitors with the comparator 1 us late (the sense block's comparator measures 14 to 19 ns, ``sense_cmp``). The map was then made again under T2 = 26 (its runs straddled the change to the high level's replica mirror, which sits in the amplifier, off until LOOP_EN rises after the count): every nominal count under 26 came out the same, and the seeds at tt spread 22 nF over 5 to 7 against 5 to 6 before, on the same side of both thresholds. Its capacitors from 150 nF up, which saturate at T2, were then run again under T2 = 27 (``scripts/count_map.py --only``, merged into the same table): every nominal count from 150 nF up saturated at 27, and of the 20 seeds at 150 nF at tt one counted 26, against a nominal count of 31 in the map made under T2 = 55, so it latches feed-forward (49.2 deg at tt). Mismatch at 150 nF thus spans most of the gap between the two capacitors' nominal counts. The seeds ran at tt only; the same spread at ff_hot is not in the table, but feed-forward now reads 50.1 deg and more at 150 nF there (10 mA).
 
 The band table with T1 = 6 and T2 = 27 (``doc/results/bands.csv``, ``make bands``, core extracted) holds 45 deg on all of its 69 rows, every capacitor of the E6 steps from 1 nF to 4.7 uF at tt, ss_cold and ff_hot in the mode that the count selects. The worst rows are feed-forward at ff_hot from 33 to 100 nF (46.1 to 46.8 deg, at 1 mA), feed-forward at 100 nF at tt (49.6 deg) and none at 150 nF at ss_cold (49.7 deg). 16 rows are under the aim of 55 deg: feed-forward from 22 to 100 nF at tt and ff_hot and at 100 nF at ss_cold, and none at 150 nF at tt, ss_cold and ff_hot.
 
@@ -358,7 +429,7 @@ The band table with T1 = 6 and T2 = 27 (``doc/results/bands.csv``, ``make bands`
 - Feed-forward takes 22 to 100 nF: 46.1 deg and more (ff_hot), 49.6 at tt and 52.8 at ss_cold.
 - None takes 150 nF to 4.7 uF: 49.7 deg and more (ss_cold), 53.5 at tt and 52.7 at ff_hot; one seed of 150 nF at tt latches feed-forward, which holds 49.2 deg there.
 
-A reset shorter than the minimum RST_N low time can leave a capacitor above 150 nF counting short, into feed-forward mode. Feed-forward holds 45.3 deg and more from 150 nF to 4.7 uF at tt and 48.5 at ss_cold, but at ff_hot it reads 41.9 to 44.2 deg from 150 nF to 1 uF at 10 mA (the mid-band dip above); that case stays on the pending list as ``ff_above_band``.
+A reset shorter than the minimum RST_N low time can leave a capacitor above 150 nF counting short, into feed-forward mode. Feed-forward holds 45.9 deg and more from 150 nF to 4.7 uF at ff_hot, 50.4 at tt and 54.1 at ss_cold (see "Feed-forward above its band, as built").
 
 What the attempts changed
 -------------------------

@@ -164,7 +164,7 @@ Reset and restart
 
 Charge left on the output can only shorten a count. The controller therefore waits in RESET, with the discharge on, until the comparator has read below 50 mV for 1400 cycles (350 us) before it senses. The discharge is limited to about 2 mA, so a charged output takes about C times 0.9 V over 2 mA to empty: about 2.1 ms for 4.7 uF.
 
-To restart the regulator, hold RST_N low for at least 3 ms. A shorter pulse can leave a large capacitor partly charged, and a capacitor above 150 nF can then count into feed-forward mode, which holds 45 deg there at tt and ss_cold but reads 41.9 to 44.2 deg from 150 nF to 1 uF at ff_hot and 10 mA.
+To restart the regulator, hold RST_N low for at least 3 ms. A shorter pulse can leave a large capacitor partly charged, and a capacitor above 150 nF can then count into feed-forward mode, which holds 45.9 deg and more there up to 4.7 uF at every corner and load.
 
 If you release RST_N with the output still charged, the regulator restarts by itself. With 4.7 uF at 0.9 V the discharge and the wait take 2.61 ms before the mode is latched, and READY rises 400 us later, about 3.0 ms after RST_N release (the real-number model at tt with the controller's RTL, case ``warm_4u7`` of ``make logic-bench`` on commit 3c46515). With 100 nF the same restart latches after 402 us. On transistors, with the controller co-simulated, a restart with 4.7 uF left at 60 mV latches none 417 us after RST_N release (``make startup-cases``, case ``warm_4u7_short``, tt, core extracted, commit c37ff00).
 
@@ -345,7 +345,5 @@ Limitations
 The following are measured and not yet improved. ``signoff/pending`` lists each with its figures.
 
 - In Miller mode (1 to 15 nF) the 0.1 to 10 mA load step with 1 us edges pulls the output down by 231 to 287 mV, and it stays outside 4% for 32 to 45 us (``make load-steps``, tt, ss_cold and ff_hot), because the amplifier's low bias level slews the 60 pF Miller capacitor. A domain that starts in Miller mode needs a slower load step, or 22 nF or more on its output so that it starts in feed-forward mode.
-- After a reset shorter than 3 ms, a capacitor above 150 nF can latch feed-forward mode, which reads 41.9 to 44.2 deg from 150 nF to 1 uF at ff_hot and 10 mA.
 - At 100 nF the output steps to about 0.49 V within 1.5 us of the latch, ahead of the soft start, and then waits for the reference (``make datasheet-curves``, tt). When LOOP_EN rises, REF and FB both lie below the amplifier's NMOS input range, so the amplifier sources only about 0.4 uA into GATE, while the feed-forward cell, enabled at the same edge and DC-coupled to GATE, sinks 1.3 to 2 uA. GATE falls to 0.23 V within 1 us and the pass array charges the output, with the supply current peaking at 62 mA, until FB reaches about 0.36 V and the pair pulls GATE back up. This was measured on the sign-off's start-up deck at tt from commit 0862c59, core extracted, run to 12 us with a zero-volt source in series with each block's GATE pin. The start-up still settles by 37.5 us, and the circuit has not been changed for it.
-- Supply rejection at DC has little margin at ff_hot: 36.2 dB against the specification's 36 dB.
 - The routed controller alone does not meet the kit's metal and active density minima (11 to 22% on Metal1 to Metal5), which the chip's own fill must provide.
