@@ -79,9 +79,12 @@ xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xrl GATE ll VSS rppd w=1u l=34u
 xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.3u ng=1
 xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.3u ng=1
-xcl1 lc VIN cap_cmim w=86.3u l=86.3u
-xcl2 lc VIN cap_cmim w=86.3u l=86.3u
-xcl3 lc VIN cap_cmim w=86.3u l=86.3u
-xcl4 lc VIN cap_cmim w=86.3u l=86.3u
+* six units, because one MIM device may not exceed 5625 um2
+xcl1 lc VIN cap_cmim w=70.5u l=70.5u
+xcl2 lc VIN cap_cmim w=70.5u l=70.5u
+xcl3 lc VIN cap_cmim w=70.5u l=70.5u
+xcl4 lc VIN cap_cmim w=70.5u l=70.5u
+xcl5 lc VIN cap_cmim w=70.5u l=70.5u
+xcl6 lc VIN cap_cmim w=70.5u l=70.5u
 xlcdis lc EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ldo_ffgm

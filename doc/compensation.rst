@@ -416,7 +416,9 @@ The fold of the cell's sink mirror (xpd2, xpf and their lower devices) is 1.5 um
 
 At 100 kHz it falls from 26.9 to 29.0 dB to 25.2 to 26.5 dB, most of it with the larger Cl (27.4 dB at ff_hot with Cl alone changed), and at 1 MHz it reads 20.9 to 23.0 dB. Each 0.5 um of the fold's length cost about 1 deg at 15 and 22 nF and 10 mA (ff_hot). A fold of 2 um gave 38.4 dB at ff_hot on the schematic, but its gate area would put about 10 pF on d2, a pole near 3 MHz where those crossovers lie, and it was not taken.
 
-The longer fold also changed the cell's DC balance. In feed-forward mode without mismatch the output error moved by +0.13 to +0.47% (the most at no load at tt), and it now spans -1.14 to +1.99% (ff_hot, no load, 1.32 V) against -1.38 to +1.86% before (``dcreg``, 0 and 10 mA, 1.14 and 1.32 V, both settings, tt, ss_cold and ff_hot). The quiescent current at tt in feed-forward mode reads 111.65 uA, against 111.8 uA before.
+The longer fold also changed the cell's DC balance. In feed-forward mode without mismatch the output error moved by +0.13 to +0.47% (the most at no load at tt), and it now spans -1.14 to +1.99% (ff_hot, no load, 1.32 V) against -1.38 to +1.86% before (``dcreg``, 0 and 10 mA, 1.14 and 1.32 V, both settings, tt, ss_cold and ff_hot). With 20 mismatch samples in feed-forward mode at no load, at tt and ff_hot, sigma reads 0.38 to 0.39% and the 3-sigma bound reaches 3.03% (ff_hot, 1.32 V, 0.8 V), within the 4% budget. The quiescent current at tt in feed-forward mode reads 111.65 uA, against 111.8 uA before.
+
+The larger Cl slows GATE on a load step. The locked step at 100 nF (0.1 to 10 mA, 1 us edges, 0.9 V, feed-forward mode, extracted) now undershoots by 42.3, 34.2 and 56.0 mV at tt, ss_cold and ff_hot, against 37.2, 30.2 and 49.1 mV before and the stretch limit of 120 mV.
 
 The band table and the thresholds
 ---------------------------------

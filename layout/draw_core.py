@@ -46,6 +46,7 @@ PLAN = {
         ("resistors", [("single", ["xrf", "xrl"])]),
         ("caps", [("single", ["xcf1", "xcl1", "xcl2"])]),
         ("caps_upper", [("single", ["xcl3", "xcl4"])]),
+        ("caps_top", [("single", ["xcl5", "xcl6"])]),
     ],
     "ldo_miller": [
         ("switches_n", [("single", ["xtn", "xcin", "xshn"])]),
