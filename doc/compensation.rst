@@ -115,16 +115,16 @@ The loop parameters that ``make poles`` reads from the changed circuits, over tt
      - as at 0 mA
    * - Feed-forward, 0 mA
      - 108 to 129
-     - 0.039 to 0.29
-     - 4.2 to 38
-     - 15 to 124 kHz
-     - 6.9 to 12.1 kOhm, 26.9 to 32.9 pF
+     - 0.039 to 0.28
+     - 4.2 to 36
+     - 11 to 83 kHz
+     - 6.9 to 12.1 kOhm, 40.4 to 49.2 pF
    * - Feed-forward, 10 mA
-     - 221 to 259
-     - 0.15 to 0.17
-     - 37 to 40
-     - 28 to 33 kHz
-     - 7.7 to 8.8 kOhm, 26.4 to 32.8 pF
+     - 221 to 260
+     - 0.12 to 0.16
+     - 32 to 35
+     - 23 to 24 kHz
+     - 7.7 to 8.7 kOhm, 39.5 to 48.9 pF
    * - None, 0 mA
      - 519 to 616
      - 0.028 to 0.075
@@ -138,7 +138,7 @@ The loop parameters that ``make poles`` reads from the changed circuits, over tt
      - 2.3 to 3.4 MHz
      - open
 
-The lowest gains are at ff_hot and no load, where the pass carries 34 uA and GATE sits within 0.14 V of VIN. The quiescent current at tt and no load reads 107.3, 110.7 and 111.8 uA in none, Miller and feed-forward mode (``iq`` in the sign-off of `.ci/run` on commit 30b8e1f, core extracted).
+The feed-forward rows were read after Cl went to 45 pF, Cf to 5 pF and the cell's fold to 1.5 um; A at 10 mA reads 32 to 35 against 37 to 40 before, and the larger Cl moved the gate's 3 dB point down. In none and Miller mode every figure is as before. The lowest gains are at ff_hot and no load, where the pass carries 34 uA and GATE sits within 0.14 V of VIN. The quiescent current at tt and no load reads 107.3, 110.7 and 111.8 uA in none, Miller and feed-forward mode (``iq`` in the sign-off of `.ci/run` on commit 30b8e1f, core extracted).
 
 GATE's capacitance
 ------------------
@@ -157,9 +157,9 @@ The admittance gives Cg, GATE's capacitance without the switched branch. Beside 
      - 0.35 to 0.41 pF
      - 0.34 to 0.41 pF
    * - Feed-forward (Rl and Cl listed apart)
-     - 0.55 to 0.76 pF
-     - 0.44 to 0.69 pF
-     - 0.53 to 0.80 pF
+     - 0.54 to 0.72 pF
+     - 0.42 to 0.65 pF
+     - 0.50 to 0.77 pF
    * - None
      - 0.38 to 0.55 pF
      - 0.59 to 0.75 pF
