@@ -23,7 +23,9 @@ xdtb tail BST tb VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * load-tracking tail, none and feed-forward modes
 * The replica is 1/1200 of the pass array on GATE and carries 9 to 10 uA at 10 mA
 * (ss_cold to ff_hot). It is mirrored 1:1.5 into the tail in none mode (xmtrh) and
-* 1:1 in feed-forward mode (xmtr), whose lead doublet shrinks as beta Gm grows.
+* 1:1 in feed-forward mode (xmtr), whose lead doublet shrinks as beta Gm grows. A 1:2
+* mirror there widened the doublet but raised Re, which lowered GATE's pole and cost 4.7 uF at
+* 10 mA 3.7 deg (ff_hot, with the lag-lead at 45 pF).
 * In none mode the ground current at 10 mA rises by 89 to 95 uA over no load (under 1%
 * of the load; 60 to 68 uA at 1:1), and by 0.2 uA at no load, where GATE sits within
 * a threshold of VIN (schematic, tt and ss_cold, 1.2 V). The 1:1.5 side moved none at 150 nF,
