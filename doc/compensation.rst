@@ -394,7 +394,7 @@ Feed-forward mode at ff_hot, forced, extracted (worst of the two settings; the s
      - 47.0
      - 49.7
 
-No load reads 91.0 deg and more. The 10 mA crossover falls from 1.7 MHz at 22 nF to 42 kHz at 4.7 uF, and the least margin, 45.9 deg at 680 nF, lies where it passes between the cell's doublet and the lag-lead's zero. At tt and ss_cold the least over the same capacitors at 1 and 10 mA is 50.4 deg (680 nF, 10 mA) and 52.7 deg (22 nF, 10 mA).
+No load reads 91.0 deg and more. The 10 mA crossover falls from 1.7 MHz at 22 nF to 42 kHz at 4.7 uF, and the least margin, 45.9 deg at 680 nF, lies where it passes between the cell's doublet and the lag-lead's zero. At tt and ss_cold the least over the same capacitors at 1 and 10 mA is 50.4 deg (680 nF, 10 mA) and 52.7 deg (22 nF, 10 mA). At no load they read 57.2 deg and more (22, 47, 150 and 330 nF, 1 and 4.7 uF).
 
 The fold of the cell's sink mirror (xpd2, xpf and their lower devices) is 1.5 um long, three times its former length at the same W/L. Its PMOS output sees the whole supply step, because its drain sits on the NMOS diode, and the 1:3 NMOS mirror triples what it lets through. At 0.5 um the cell's sink rose 0.7 uA/V over its source at 10 mA and ff_hot, and the amplifier had to absorb that with its input. Supply rejection at DC (10 mA, 1.14 V, 0.9 V, 100 nF, feed-forward mode, extracted) now reads:
 
