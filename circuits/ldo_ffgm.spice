@@ -18,8 +18,8 @@ xvpbdis vpb EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 * input network
 * Rf Cf is 0.63 us (5 pF, 125 kOhm), which puts the lead zero near 40 kHz at no
 * load and 70 kHz at 10 mA. At 4 pF the doublet sat too high for the 10 mA
-* crossovers at 1 to 4.7 uF once Cl was 45 pF (46.5 deg at 4.7 uF, ff_hot, against
-* 48.8); 5 pF cost about 1 deg from 15 to 330 nF.
+* crossovers at 1 to 4.7 uF once Cl was 45 pF (4.7 uF at 10 mA, ff_hot, read 46.5 deg
+* against 48.8 at 5 pF); 5 pF cost about 1 deg from 15 to 330 nF.
 xcf1 VOUT in cap_cmim w=57.7u l=57.7u
 xrf in vb VSS rppd w=1u l=477u
 
@@ -46,7 +46,8 @@ xpob po d1 VIN VIN sg13_lv_pmos w=96u l=0.5u ng=12
 * NMOS mirror triples what it lets through. At 0.5 um the cell's sink rose
 * 0.7 uA/V over its source at 10 mA, ff_hot, which held the supply rejection at
 * 36.2 dB there (38.2 dB at 1.5 um). A longer fold loads d2 further and costs
-* margin at 15 to 22 nF, 10 mA.
+* margin at 15 to 22 nF, 10 mA. The trim above was set with the 0.5 um fold, and
+* the output error in feed-forward mode now sits 0.13 to 0.47% higher (no load, tt the most).
 xpd2 d2 d2 p2 VIN sg13_lv_pmos w=192u l=1.5u ng=24
 xpd2b p2 d2 VIN VIN sg13_lv_pmos w=96u l=1.5u ng=12
 xpf n2 d2 pf VIN sg13_lv_pmos w=192u l=1.5u ng=24
