@@ -16,10 +16,11 @@ xvbdis vb ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xvpbdis vpb EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 
 * input network
-* Rf Cf is 0.5 us (4 pF, 125 kOhm), which puts the lead zero near 50 kHz for the
-* 1 mA crossovers at 330 nF and above. A longer time constant cost the 10 mA cases
-* at 10 to 22 nF.
-xcf1 VOUT in cap_cmim w=51.6u l=51.6u
+* Rf Cf is 0.63 us (5 pF, 125 kOhm), which puts the lead zero near 40 kHz at no
+* load and 70 kHz at 10 mA. At 4 pF the doublet sat too high for the 10 mA
+* crossovers at 1 to 4.7 uF once Cl was 45 pF (4.7 uF at 10 mA, ff_hot, read 46.5 deg
+* against 48.8 at 5 pF); 5 pF cost about 1 deg from 15 to 330 nF.
+xcf1 VOUT in cap_cmim w=57.7u l=57.7u
 xrf in vb VSS rppd w=1u l=477u
 
 * tail and pair
@@ -41,10 +42,16 @@ xpob po d1 VIN VIN sg13_lv_pmos w=96u l=0.5u ng=12
 * trim splits that error between no load and full load. The upper devices are
 * wide so that the sink's output conductance to VSS stays near 0.3 uS, which
 * keeps GATE following VIN for supply rejection at 10 mA, ss_cold.
-xpd2 d2 d2 p2 VIN sg13_lv_pmos w=64u l=0.5u ng=8
-xpd2b p2 d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
-xpf n2 d2 pf VIN sg13_lv_pmos w=64u l=0.5u ng=8
-xpfb pf d2 VIN VIN sg13_lv_pmos w=32u l=0.5u ng=4
+* The fold is 1.5 um long because its drain sees the whole supply step and the
+* NMOS mirror triples what it lets through. At 0.5 um the cell's sink rose
+* 0.7 uA/V over its source at 10 mA, ff_hot, which held the supply rejection at
+* 36.2 dB there (38.2 dB at 1.5 um). A longer fold loads d2 further and costs
+* margin at 15 to 22 nF, 10 mA. The trim above was set with the 0.5 um fold, and
+* the output error in feed-forward mode now sits 0.13 to 0.47% higher (no load, tt the most).
+xpd2 d2 d2 p2 VIN sg13_lv_pmos w=192u l=1.5u ng=24
+xpd2b p2 d2 VIN VIN sg13_lv_pmos w=96u l=1.5u ng=12
+xpf n2 d2 pf VIN sg13_lv_pmos w=192u l=1.5u ng=24
+xpfb pf d2 VIN VIN sg13_lv_pmos w=96u l=1.5u ng=12
 xnd n2 n2 nn VSS sg13_lv_nmos w=65.28u l=1u ng=8
 xndb nn n2 VSS VSS sg13_lv_nmos w=4.08u l=8u ng=1
 xno sn n2 no VSS sg13_lv_nmos w=192u l=1u ng=24
@@ -62,9 +69,10 @@ xso out ENB GATE VIN sg13_lv_pmos w=10u l=0.13u ng=2
 xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * lag-lead to VIN
-* Rl 9 kOhm and Cl 30 pF hold GATE resistive from about 15 kHz (Re Cl) to
-* 590 kHz (Rl Cl), where the 10 mA and mid-band crossovers lie. 6 kOhm lost
-* margin at 47 to 100 nF, and 20 pF at 100 to 330 nF (both ff_hot).
+* Rl 9 kOhm and Cl 45 pF hold GATE resistive from about 10 kHz (Re Cl) to
+* 390 kHz (Rl Cl), where the 10 mA crossovers from 15 nF up lie. With 30 pF the
+* zero sat at 590 kHz, above the 10 mA crossovers at 150 nF to 1 uF, which read
+* 41.9 to 44.2 deg at ff_hot. 6 kOhm lost margin at 47 to 100 nF (ff_hot).
 * The switch sits at the resistor's far end. Cl is held at VIN while the switch
 * is open, because a floating Cl left the none-mode operating point at ss_cold
 * without a solution. The switch is 0.3 um long to keep its leakage from that
@@ -72,9 +80,12 @@ xsn sn EN GATE VSS sg13_lv_nmos w=4u l=0.13u ng=1
 xrl GATE ll VSS rppd w=1u l=34u
 xsln ll EN lc VSS sg13_lv_nmos w=4u l=0.3u ng=1
 xslp ll ENB lc VIN sg13_lv_pmos w=4u l=0.3u ng=1
+* six units, because one MIM device may not exceed 5625 um2
 xcl1 lc VIN cap_cmim w=70.5u l=70.5u
 xcl2 lc VIN cap_cmim w=70.5u l=70.5u
 xcl3 lc VIN cap_cmim w=70.5u l=70.5u
 xcl4 lc VIN cap_cmim w=70.5u l=70.5u
+xcl5 lc VIN cap_cmim w=70.5u l=70.5u
+xcl6 lc VIN cap_cmim w=70.5u l=70.5u
 xlcdis lc EN VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1
 .ends ldo_ffgm
