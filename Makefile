@@ -82,3 +82,8 @@ clean:
 .PHONY: mismatch-margins
 mismatch-margins: all
 	$(PYTHON) scripts/mismatch_margins.py --out doc/results/mismatch_margins.csv -j 4
+
+# output shorts of 0.1 and 1 Ohm in each mode at the smallest and largest capacitor it takes, at three corners, recorded
+.PHONY: shorts
+shorts: all
+	$(PYTHON) scripts/shorts.py --out doc/results/short_circuit.csv -j 3

@@ -65,6 +65,9 @@ module ldo_model (
     // output network of the benches (bench_cout in benches/lib/sources.spice)
     real out_decap, out_esr, out_esl, out_split;
 
+    // Current limit, linear in VOUT from a short to the lower edge of the 4% window
+    real ilim_short, ilim_edge, ilim_edge_v;
+
     // Read the parameter file
     string names [$];
     real values [$];
@@ -163,6 +166,9 @@ module ldo_model (
         out_esr = lookup("out_esr");
         out_esl = lookup("out_esl");
         out_split = lookup("out_split");
+        ilim_short = lookup("ilim_short");
+        ilim_edge = lookup("ilim_edge");
+        ilim_edge_v = lookup("ilim_edge_v");
         unknown = 0;
         foreach (missing[i]) $display("ldo_model: parameter %s missing from %s", missing[i], path);
         foreach (names[i])
@@ -185,6 +191,26 @@ module ldo_model (
         vde = vsd / ((1.0 + (vsd / vdsat) ** pass_shape) ** (1.0 / pass_shape));
         share = vde / vdsat;
         return isat * (2.0 - share) * share * (1.0 + pass_lambda * vsd);
+    endfunction
+
+    // Limit at an output level, held at the edge's value above it
+    function automatic real limit_at(input real level);
+        if (level >= ilim_edge_v) return ilim_edge;
+        if (level <= 0.0) return ilim_short;
+        return ilim_short + (ilim_edge - ilim_short) * level / ilim_edge_v;
+    endfunction
+
+    // GATE at which the pass array carries a given current, by bisection in its drive
+    function automatic real gate_for(input real current, input real vsd);
+        real low, high, middle;
+        low = 0.0;
+        high = vin;
+        for (int i = 0; i < 40; i++) begin
+            middle = 0.5 * (low + high);
+            if (pass_current(middle, vsd) > current) high = middle;
+            else low = middle;
+        end
+        return vin - low;
     endfunction
 
     // Tracking tail: piecewise linear in GATE's drive between the three points, flat outside
@@ -326,6 +352,10 @@ module ldo_model (
         end
         if (gate > vin) gate = vin;
         if (gate < 0.0) gate = 0.0;
+
+        // Current limit, its own loop taken as instant: GATE held where the array carries the limit
+        if (loop_en === 1'b1 && vin - gate > 0.05 && pass_current(vin - gate, vin - vout) > limit_at(vout))
+            gate = gate_for(limit_at(vout), vin - vout);
 
         // Comparator, its delay and its start after CMP_EN
         if (cmp_en === 1'b1 && cmp_en_last !== 1'b1) cmp_enabled_at = now;

@@ -27,6 +27,9 @@ VSET = 0.9
 TRACK_CURRENTS = {"a": 0.1e-3, "b": 10e-3, "c": 30e-3}
 LOWEST_GATE = 0.25
 
+# Output level at which the limit is read beside the short: the lower edge of the 4% window at 0.9 V
+LIMIT_EDGE = 0.864
+
 # Drops across the pass array for its sweep
 DROPS = [0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
 
@@ -426,6 +429,17 @@ def bias_parameters(output):
     return {"min_current": base, "min_high_current": both - base, "min_knee": knee_v}
 
 
+def ilim_parameters(output):
+    """The limit in a short and at the lower edge of the 4% window, between which the model takes it as linear."""
+    rows = {round(number(level), 4): number(current) for level, current in tagged(output, "ilim", 2)}
+    if set(rows) != {0.0, round(LIMIT_EDGE, 4)}:
+        raise BenchError(f"current limit: levels {sorted(rows)}")
+    short, edge = rows[0.0], rows[round(LIMIT_EDGE, 4)]
+    if not 5e-3 < edge < 100e-3 or not 5e-3 < short < 100e-3:
+        raise BenchError(f"current limit: {short * 1e3:.3g} mA in a short and {edge * 1e3:.3g} mA at {LIMIT_EDGE:g} V")
+    return {"ilim_short": short, "ilim_edge": edge, "ilim_edge_v": LIMIT_EDGE}
+
+
 def output_network():
     """The benches' output capacitor network, read from bench_cout in benches/lib/sources.spice."""
     text = SOURCES.read_text()
@@ -504,6 +518,9 @@ def measure_blocks(env, folder):
 
     log("minimum pass current")
     parameters.update(bias_parameters(ngspice(write_deck("bias", folder, env, {}), folder)))
+
+    log("current limit")
+    parameters.update(ilim_parameters(ngspice(write_deck("ilim", folder, env, {"EDGE": f"{LIMIT_EDGE:g}"}), folder)))
 
     parameters.update(output_network())
     return parameters, rms
