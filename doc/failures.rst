@@ -166,3 +166,32 @@ The model of the analog core (``doc/model.rst``) met these failures while it was
 4. With a 1 ns step the model took 30 s for each millisecond of a 4.7 uF start-up, which put the state machine's bench, with two warm restarts of 4.7 uF, near its 5-minute budget. The step is 2 ns, the disabled amplifier's pull-up on GATE is integrated exactly, and the loop's blocks are skipped while LOOP_EN is low. A millisecond now takes about 18 s, the bench 73 s, and the figures moved by under 0.2 mV and 0.01 us.
 5. The transistor load step (``benches/loadstep.sp``) took 11.6 minutes of CPU at tt for 49707 time points, most of them on the ripple's 2 ns edges, and the model bench's run at tt took 15 minutes on a loaded machine, at its budget. KLU ran the deck in 10 minutes and moved the undershoot from 36.84 to 37.05 mV, so it was not taken. The bench now stops the deck 10 us after the step, where the output has long recovered, and starts it first, beside the block runs. The undershoot stayed at 36.84 mV and the run at tt took 8 minutes. The load-step bench later took KLU for its own time-out ("Compensation bands, the fourth design", item 7), so the model bench's transistor run uses KLU too; in the CI run on commit 713dff7 the transistors read 37.0 mV and the model agreement 1.25%.
 6. In a ``.control`` loop, ``pass_dc_$drop.txt`` was read as the variable ``drop.txt`` and the sweep wrote no file. The sweep now appends every drop to one file, with the drop in a column of its own.
+
+Slew boost
+----------
+
+The slew boost (``circuits/ldo_slew.spice``) met these failures while it was built. Runs are ``loadstep_modes`` in Miller mode at 0.9 V unless named.
+
+1. Detector bias at zero VGS. Each detector gate first reached its diode through two series devices with their gates on the middle node, so the path ran at off-current level. Gate and junction leakage then held the PMOS gate 37 mV above its diode at tt and 87 mV at ss_cold (the cell alone, schematic), and the fall side fired only after 96 mV. One long, narrow device on the upper stacked diode's gate now biases each gate, so its conductance follows the bias current, and the offset is under 1 mV at every corner.
+2. DIBL in the NMOS mirrors. At 1 um length the rise detector carried 0.96 uA in place of 0.5 uA with its drain near VIN, and the fall detector idled at 0.95 uA against its 1 uA reference, leaking 15 nA into Cc's plate at ff_hot. NMOS cascodes now hold each drain at its diode's level, and the detector currents sit within 5% of their ratios.
+3. Relay oscillation at 15 nF. With a threshold near 28 mV and a fixed 80 uA boost, the boost drove GATE 0.1 V past the load's level before the output turned, and the two detectors fired in turn (40 mV either way at a 0.6 us period for the whole hold, tt, schematic). A reference ratio of 1.5, or the reference gate high-passed at 0.5 us through 1 MOhm, did not stop it. Each reference diode is now coupled to VOUT through 0.5 pF, so its own 1/gm high-passes VOUT at about 70 ns: the fall reference weakens while VOUT falls and recovers as it turns. 15 nF then read 57 mV down and 43 mV up at tt.
+4. Cycling at light load after the release at 15 nF. A fixed source drove GATE to VIN on the release, the output then fell at the 0.12 mA of load alone until the fall side fired, and the cycle repeated (0.865 to 0.93 V at a 7 us period, tt, schematic). The source now runs through a replica of 1/30 of the pass array with its gate on Cc's plate, so the boost fades as the pass turns off. A 1/120 replica left 111 mV of overshoot at 1 nF, and 1/30 gave 77 mV.
+5. No operating point at ss_cold. With 40 um bias devices on the detector gates, gmin and source stepping failed in the extracted core at 15 nF, and the transient fallback left the rise side on. With 10 um devices and 1 pF of coupling the load step converged, but the stability bench at 1 nF, no load, 0.8 V did not, and read 318.9 deg from an unsettled state. 4 um bias devices and 2 pF of coupling keep the gates' time constants at 10 us and more, and both cases now converge.
+
+Current limit
+-------------
+
+The current limit (``circuits/ldo_ilim.spice``) met these failures while it was built.
+
+1. A plain replica mirror in weak inversion. The first cell mirrored a 1/300 replica's current 83:1 through a plain NMOS mirror. At 25 to 40 uA its devices ran at 0.22 V of VGS, where the drain voltage moves the current strongly, and the mirror measured 55:1 with its output at 0.7 V. The limit came out at 7.3 to 10.4 mA at tt. Every mirror in the cell is now self-cascoded, and the limit read 19.3 to 27.1 mA over the three corners from 0 to 0.85 V (schematic, feed-forward mode).
+2. The limit's crossover far too high. A 1/300 replica into a 40:1 mirror gives about 10 uS from GATE to the comparison node, and with 0.1 pF of Miller capacitance the loop crossed at 10 to 30 MHz, near the mirror's and the output's poles (``ilim_stb``, 22 to 41 deg at 1 nF in none and feed-forward modes, schematic). The Miller capacitor cannot simply grow, because it loads GATE while idle. A 1/600 replica into an 80:1 mirror (about 2.5 uS) and 0.2 pF put the crossover at 1.5 to 3.9 MHz with 66 to 77 deg at 100 nF and 4.7 uF (tt).
+3. 1 nF in none and feed-forward modes. There the output's own pole and the feed-forward cell's path lift the loop gain between 100 kHz and 1 MHz, and the limit's loop crossed again at 11 to 20 MHz. 100 kOhm of rppd in series with the Miller capacitor, a zero near 8 MHz, gave 36 to 89 deg in none mode and 37 to 40 deg in feed-forward mode (tt, schematic). 200 kOhm raised feed-forward mode to 38 to 50 deg but dropped none mode at 0.8 V to 12 deg, so 100 kOhm was kept. These cases are not met, and they lie outside both modes' bands: 1 nF always counts Miller mode, and the regulation loop itself reads -34 to 26 deg at 1 nF in none and feed-forward modes.
+4. Recovery from a short in Miller mode at 1 nF. On release the output charged 1 nF at the limit in about 40 ns, Cc lifted GATE with VOUT until the pass turned off, and the output then rose only as fast as the amplifier's low level slews Cc. Without the slew boost it was back within 4% after 57.8 us at tt and 75.2 us at ss_cold, against the bound of 50 us (C x 0.9 V / I_lim + 50 us). The slew boost removes this case (``doc/results/short_circuit.csv``).
+5. The quiescent current in Miller mode. The iq bench read 110.7 uA in Miller mode before the limit and 93.1 uA with it. The two operating points differed only in the sense block, whose source-off latch had sat at a metastable 0.61 V on both sides, drawing about 18 uA, because with DIS and the comparator both low its cross-coupled pair is bistable. The iq bench now starts that latch set, as a cold start leaves it, so the figure no longer depends on where the solver lands.
+
+Feed-forward above its band
+---------------------------
+
+1. The replica mirrored 1:2 into the boost tail, on top of a 45 pF lag-lead capacitor. The dip at 330 nF and 10 mA moved by under 0.6 deg, but 4.7 uF at 10 mA fell from 46.5 to 42.8 deg, because the smaller tail raised Re and lowered GATE's pole, which the 4.7 uF crossover sits just above (ff_hot, extracted). Supply rejection did not move. The mirror stays 1:1, and Cf went from 4 to 5 pF instead.
+2. Supply rejection at DC at ff_hot. A copy of the psrr deck with 0 V sources in GATE's branches showed the feed-forward cell's sink rising 0.68 uA more than its source per volt of supply. Three changes did not help: the cell's lower sink devices twice as long (36.05 dB), the amplifier's lower sink devices twice as long (35.5 dB), and the cell's lower fold devices four times longer (34.4 dB, because the larger drop moved the pair's drain and the cell's balance). Cutting the cell off GATE gave 38.4 dB, which pointed at the fold, whose PMOS output sees the whole supply step. The whole fold is now 1.5 um long at the same W/L (38.2 dB at ff_hot, extracted). 2 um read 38.4 dB on the schematic, but it would put a pole near 3 MHz on the pair's drain, where the 10 mA crossovers at 15 to 22 nF lie, and it was not taken.
+3. The lag-lead capacitor as four devices. ``signoff run signoff/ldo_ffgm.toml`` failed DRC on MIM.g, because the four 86.3 um squares that made Cl = 45 pF are 7448 um2 each, over the kit's 5625 um2 per device. Cl is now six devices of 70.5 um, with a third row of capacitors in the cell's placement.
