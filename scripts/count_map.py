@@ -144,23 +144,29 @@ def farads_text(farads):
     return f"{farads * 1e6:.3g}u" if farads >= 1e-6 else f"{farads * 1e9:.3g}n"
 
 
-def run_edges(config, corners, rows, t1, t2):
+def run_edges(config, corners, rows, t1, t2, jobs=1):
     """Find and run, at each corner, a capacitor that counts each of T1 - 1, T1, T2 - 1 and T2."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return [row for batch in pool.map(lambda corner: corner_edges(config, corner, rows, t1, t2), corners)
+                for row in batch]
+
+
+def corner_edges(config, corner, rows, t1, t2):
+    """The threshold capacitors of one corner, one run at a time."""
     found = []
-    for corner in corners:
-        counts = corner_counts(rows, corner)
-        for target in edge_targets(t1, t2):
-            farads, per_count = edge_capacitor(counts, target)
-            for attempt in range(EDGE_RUNS):
-                cout = farads_text(farads)
-                row = run_task(config, (corner, [cout], False), t1, t2)[0]
-                row["target"] = target
-                if str(row.get("count", "")) == "" or int(row["count"]) == target or attempt == EDGE_RUNS - 1:
-                    if str(row.get("count", "")) != "" and int(row["count"]) != target:
-                        row["note"] = f"counts {row['count']} after {EDGE_RUNS} runs, not {target}"
-                    break
-                farads += (target - int(row["count"])) * per_count
-            found.append(row)
+    counts = corner_counts(rows, corner)
+    for target in edge_targets(t1, t2):
+        farads, per_count = edge_capacitor(counts, target)
+        for attempt in range(EDGE_RUNS):
+            cout = farads_text(farads)
+            row = run_task(config, (corner, [cout], False), t1, t2)[0]
+            row["target"] = target
+            if str(row.get("count", "")) == "" or int(row["count"]) == target or attempt == EDGE_RUNS - 1:
+                if str(row.get("count", "")) != "" and int(row["count"]) != target:
+                    row["note"] = f"counts {row['count']} after {EDGE_RUNS} runs, not {target}"
+                break
+            farads += (target - int(row["count"])) * per_count
+        found.append(row)
     return found
 
 
@@ -261,7 +267,7 @@ def key(row):
     return row["corner"], row["cout"], str(row["seed"])
 
 
-def write_table(path, rows):
+def write_table(path, rows, kept_from=""):
     """Write the recorded table, ordered by corner, seed and capacitance."""
     corners = [corner for corner in CORNERS if any(row["corner"] == corner and row["seed"] == "" for row in rows)]
     rows = sorted(rows, key=lambda row: (CORNERS.index(row["corner"]), row["seed"] != "",
@@ -274,6 +280,9 @@ def write_table(path, rows):
                      f"whose nominal count there is within {SEED_REACH} of T1 or T2 (of those that saturate at T2, "
                      f"the smallest), and at each corner a capacitor that counts each of T1 - 1, T1, T2 - 1 and T2 "
                      f"(target)\n")
+        if kept_from:
+            handle.write(f"# rows not run in this invocation are kept from the table before, whose header read: "
+                         f"{kept_from}\n")
         writer = csv.DictWriter(handle, fieldnames=FIELDS, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
@@ -302,14 +311,21 @@ def main():
     config = config_file(FOLDER)
     out = Path(args.out)
     recorded = {}
+    earlier = ""
     if out.exists() and (args.only or args.corner or args.stage in ("seeds", "edges")):
         with open(out) as handle:
-            recorded = {key(row): row for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
+            lines = handle.read().splitlines()
+        earlier = " / ".join(line.lstrip("# ") for line in lines if line.startswith("#")
+                             and not line.startswith("# rows not run"))
+        recorded = {key(row): row for row in csv.DictReader(line for line in lines if not line.startswith("#"))}
+    made = set()
 
     # each stage is written as it ends, so that a stopped run keeps what it made
     def record(rows):
         recorded.update({key(row): row for row in rows})
-        write_table(out, list(recorded.values()))
+        made.update(key(row) for row in rows)
+        kept = earlier if any(name not in made for name in recorded) else ""
+        write_table(out, list(recorded.values()), kept)
 
     if args.stage in ("all", "nominal"):
         record(run_nominal(config, corners, couts, args.jobs, t1, t2))
@@ -324,7 +340,7 @@ def main():
         stale = [name for name, row in recorded.items() if row.get("target", "") != "" and row["corner"] in corners]
         for name in stale:
             del recorded[name]
-        record(run_edges(config, corners, list(recorded.values()), t1, t2))
+        record(run_edges(config, corners, list(recorded.values()), t1, t2, args.jobs))
     rows = list(recorded.values())
 
     failed = [f"{row['corner']} {row['cout']} seed {row['seed'] or '-'}" for row in rows if row.get("note")]

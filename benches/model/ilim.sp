@@ -32,7 +32,7 @@ option method=gear reltol=1e-4
 foreach level 0 @EDGE@
   alter vout dc = $level
   op
-  let x = -i(vout)
+  let x = i(vout)
   echo "ilim $level $&x"
 end
 .endc
