@@ -122,21 +122,26 @@ def corner_counts(rows, corner):
             if row["corner"] == corner and row["seed"] == "" and row["cout"] in NOMINAL and str(row.get("count", "")) != ""}
 
 
-def edge_capacitor(counts, target):
-    """A capacitor whose count lies near the middle of a target count, from the nominal counts around it.
+def edge_bracket(counts, target, t2):
+    """The known capacitors on either side of a target count, or one that counts it already.
 
-    It interpolates between the largest capacitor that counts under the target and the next one,
-    so that a count's 5 nF or so is split at its middle.
+    Below the saturation count the target is hit exactly. T2 itself is the count of every capacitor
+    above the handover, so there the smallest capacitor known to saturate is the answer.
     """
     below = [farads for farads, count in counts.items() if count < target]
-    above = [farads for farads, count in counts.items() if count >= target]
+    if target >= t2:
+        above = [farads for farads, count in counts.items() if count >= target]
+    else:
+        exact = sorted(farads for farads, count in counts.items() if count == target)
+        if exact:
+            return None, None, exact[0]
+        above = [farads for farads, count in counts.items() if count > target]
     if not below or not above:
         raise ValueError(f"no nominal counts on both sides of {target}")
     low, high = max(below), min(above)
     if high < low:
         raise ValueError(f"counts do not rise with capacitance around {target}")
-    per_count = (high - low) / (counts[high] - counts[low])
-    return low + (target - counts[low] - 0.5) * per_count, per_count
+    return low, high, None
 
 
 def farads_text(farads):
@@ -152,20 +157,35 @@ def run_edges(config, corners, rows, t1, t2, jobs=1):
 
 
 def corner_edges(config, corner, rows, t1, t2):
-    """The threshold capacitors of one corner, one run at a time."""
+    """The threshold capacitors of one corner, each found by halving the gap between known counts."""
     found = []
     counts = corner_counts(rows, corner)
+    known = {farads: row for row in rows for farads in [sim_lines.spice_number(row["cout"])]
+             if row["corner"] == corner and row["seed"] == "" and row["cout"] in NOMINAL}
     for target in edge_targets(t1, t2):
-        farads, per_count = edge_capacitor(counts, target)
-        for attempt in range(EDGE_RUNS):
-            cout = farads_text(farads)
-            row = run_task(config, (corner, [cout], False), t1, t2)[0]
-            row["target"] = target
-            if str(row.get("count", "")) == "" or int(row["count"]) == target or attempt == EDGE_RUNS - 1:
-                if str(row.get("count", "")) != "" and int(row["count"]) != target:
-                    row["note"] = f"counts {row['count']} after {EDGE_RUNS} runs, not {target}"
+        row = None
+        for _ in range(EDGE_RUNS):
+            low, high, exact = edge_bracket(counts, target, t2)
+            if exact is not None:
+                row = dict(known[exact])
                 break
-            farads += (target - int(row["count"])) * per_count
+            cout = farads_text(0.5 * (low + high))
+            if sim_lines.spice_number(cout) in counts:
+                break
+            row = run_task(config, (corner, [cout], False), t1, t2)[0]
+            if str(row.get("count", "")) == "":
+                break
+            counts[sim_lines.spice_number(cout)] = int(row["count"])
+            known[sim_lines.spice_number(cout)] = row
+        low, high, exact = edge_bracket(counts, target, t2)
+        if exact is not None:
+            row = dict(known[exact])
+        elif target >= t2:
+            row = dict(known[high])
+        elif row is None or str(row.get("count", "")) == "" or int(row["count"]) != target:
+            row = dict(row or known[high])
+            row["note"] = f"no capacitor counting {target} found between {farads_text(low)} and {farads_text(high)} in {EDGE_RUNS} runs"
+        row["target"] = target
         found.append(row)
     return found
 

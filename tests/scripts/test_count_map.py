@@ -231,49 +231,68 @@ def test_seeds_need_every_nominal_count():
 COUNTS_TT = {1e-9: 2, 15e-9: 4, 22e-9: 6, 33e-9: 8, 100e-9: 21, 150e-9: 27, 220e-9: 27}
 
 
-def test_edge_capacitor_splits_the_count_between_its_neighbours():
-    print("count_map: 100 nF counts 21 and 150 nF saturates at 27, so 26 lies near 136 nF")
-    farads, per_count = count_map.edge_capacitor(COUNTS_TT, 26)
-    assert per_count == pytest.approx(50e-9 / 6)
-    assert farads == pytest.approx(100e-9 + 4.5 * 50e-9 / 6)
-    farads, _ = count_map.edge_capacitor(COUNTS_TT, 6)
-    assert 15e-9 < farads < 22e-9
+def test_edge_bracket_gives_the_known_neighbours():
+    print("count_map: 100 nF counts 21 and 150 nF saturates at 27, so 26 lies between them")
+    assert count_map.edge_bracket(COUNTS_TT, 26, 27) == (100e-9, 150e-9, None)
+    assert count_map.edge_bracket(COUNTS_TT, 5, 27) == (15e-9, 22e-9, None)
 
 
-def test_edge_capacitor_needs_counts_on_both_sides():
+def test_edge_bracket_takes_a_capacitor_that_counts_the_target():
+    assert count_map.edge_bracket(COUNTS_TT, 6, 27) == (None, None, 22e-9)
+
+
+def test_edge_bracket_at_saturation_takes_the_smallest_saturated():
+    assert count_map.edge_bracket(COUNTS_TT, 27, 27) == (100e-9, 150e-9, None)
+
+
+def test_edge_bracket_needs_counts_on_both_sides():
     with pytest.raises(ValueError):
-        count_map.edge_capacitor(COUNTS_TT, 40)
+        count_map.edge_bracket(COUNTS_TT, 40, 80)
     with pytest.raises(ValueError):
-        count_map.edge_capacitor({1e-9: 2}, 1)
+        count_map.edge_bracket({1e-9: 2}, 1, 27)
 
 
 def test_edge_targets_straddle_each_threshold():
     assert count_map.edge_targets(6, 27) == [5, 6, 26, 27]
 
 
-def test_edge_run_moves_by_the_counts_it_missed(monkeypatch):
+def fake_counts(law):
+    """A run_task stand-in whose count follows law(farads), and the list of capacitors it was asked for."""
     asked = []
 
-    def fake_task(config, task, t1, t2, jobs=1):
-        cout = task[1][0]
+    def task(config, job, t1, t2, jobs=1):
+        cout = job[1][0]
         asked.append(cout)
-        count = 25 if len(asked) == 1 else 26
-        return [{"corner": task[0], "cout": cout, "seed": "", "count": count, "mode": 2}]
+        return [{"corner": job[0], "cout": cout, "seed": "", "count": law(spice_number(cout)), "mode": 2}]
+    return task, asked
 
-    monkeypatch.setattr(count_map, "run_task", fake_task)
+
+def tt_rows():
+    return [{"corner": "tt", "cout": cout, "seed": "", "count": count}
+            for cout, count in {"1n": 2, "15n": 4, "22n": 6, "33n": 8, "100n": 21, "150n": 27, "220n": 27}.items()]
+
+
+def test_edge_run_halves_the_gap_until_it_hits(monkeypatch):
+    task, asked = fake_counts(lambda farads: min(27, int(farads / 5e-9) + 1))
+    monkeypatch.setattr(count_map, "run_task", task)
     monkeypatch.setattr(count_map, "edge_targets", lambda t1, t2: [26])
-    rows = [{"corner": "tt", "cout": count_map.farads_text(farads), "seed": "", "count": count}
-            for farads, count in COUNTS_TT.items()]
-    found = count_map.run_edges(None, ["tt"], rows, 6, 27)
-    assert len(asked) == 2 and spice_number(asked[1]) > spice_number(asked[0])
-    assert found[0]["target"] == 26 and "note" not in found[0]
+    found = count_map.corner_edges(None, "tt", tt_rows(), 6, 27)
+    assert asked[0] == "125n"
+    assert found[0]["target"] == 26 and found[0]["count"] == 26 and "note" not in found[0]
 
 
 def test_edge_run_that_never_hits_says_so(monkeypatch):
-    monkeypatch.setattr(count_map, "run_task", lambda config, task, t1, t2, jobs=1: [
-        {"corner": "tt", "cout": task[1][0], "seed": "", "count": 24, "mode": 2}])
+    task, asked = fake_counts(lambda farads: 25 if farads < 140e-9 else 27)
+    monkeypatch.setattr(count_map, "run_task", task)
     monkeypatch.setattr(count_map, "edge_targets", lambda t1, t2: [26])
-    rows = [{"corner": "tt", "cout": count_map.farads_text(farads), "seed": "", "count": count}
-            for farads, count in COUNTS_TT.items()]
-    found = count_map.run_edges(None, ["tt"], rows, 6, 27)
-    assert "not 26" in found[0]["note"]
+    found = count_map.corner_edges(None, "tt", tt_rows(), 6, 27)
+    assert len(asked) == count_map.EDGE_RUNS
+    assert "no capacitor counting 26" in found[0]["note"]
+
+
+def test_saturation_edge_is_the_smallest_saturated(monkeypatch):
+    task, asked = fake_counts(lambda farads: 27 if farads >= 130e-9 else 25)
+    monkeypatch.setattr(count_map, "run_task", task)
+    monkeypatch.setattr(count_map, "edge_targets", lambda t1, t2: [27])
+    found = count_map.corner_edges(None, "tt", tt_rows(), 6, 27)
+    assert spice_number(found[0]["cout"]) < 150e-9 and found[0]["count"] == 27 and "note" not in found[0]
