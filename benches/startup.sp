@@ -14,7 +14,7 @@ startup: start of the whole regulator, logic co-simulated at gate level
 * 0 is the cold start of the specification's rows. The others run from `make startup-cases`:
 * 1 warm restart from a charged output (from vwarm if it is set, else from the set level), 2 a 1 us reset pulse at tpulse, 3 VIN ramping from 0 V in
 * 10 us with RST_N low, 4 the domain in reset as 9 kOhm.
-.param scase=0 tpulse=1 twin=54u tdecide=28u vwarm=0
+.param scase=0 tpulse=1 twin=64u tdecide=28u vwarm=0
 .param vwarm_run = {vwarm}
 .param vstart = {scase == 1 ? (vwarm_run > 0 ? vwarm_run : 0.8 + 0.1*vsel) : 0}
 .param trel = {scase == 3 ? 12u : 2u}

@@ -26,10 +26,11 @@ module ldo_ctrl #(
     parameter int ARM_CYCLES = 8,
     parameter int DIS_WAIT = 1400,
     // The soft start reaches 95% of VREF in 21.3, 24.2 and 27.4 us at ff_hot, tt
-    // and ss_cold (softstart bench). 160 cycles (40 us) leave it within 1% at
-    // ss_cold, so SS_DONE no longer steps the reference and READY rises with the
-    // output in band.
-    parameter int RAMP_CYCLES = 160,
+    // and ss_cold (softstart bench), so SS_DONE no longer steps the reference.
+    // The output lags the reference most in feed-forward mode, where the cell
+    // opposes the ramp through Cf: 100 nF at ss_cold is within 4% only 43 us
+    // after LOOP_EN (startup bench, core extracted), so READY waits 200 cycles.
+    parameter int RAMP_CYCLES = 200,
     parameter int RAMP_LARGE_CYCLES = 1600
 ) (
     input  logic       clk,

@@ -46,7 +46,7 @@ MODEL_COLUMNS = ["time", "vout", "ready", "mode"]
 
 # The supply ripple of the start-up bench begins at twin, so the traces are drawn up to there only.
 # The value is the bench's own default, given again here so that the plot knows where to stop.
-RIPPLE_START = "54u"
+RIPPLE_START = "64u"
 
 
 # Limits and conditions
