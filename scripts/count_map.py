@@ -335,8 +335,7 @@ def main():
     if out.exists() and (args.only or args.corner or args.stage in ("seeds", "edges")):
         with open(out) as handle:
             lines = handle.read().splitlines()
-        earlier = " / ".join(line.lstrip("# ") for line in lines if line.startswith("#")
-                             and not line.startswith("# rows not run"))
+        earlier = " / ".join(line.lstrip("# ") for line in lines if line.startswith("#"))
         recorded = {key(row): row for row in csv.DictReader(line for line in lines if not line.startswith("#"))}
     made = set()
 
