@@ -178,6 +178,8 @@ The slew boost (``circuits/ldo_slew.spice``) met these failures while it was bui
 4. Cycling at light load after the release at 15 nF. A fixed source drove GATE to VIN on the release, the output then fell at the 0.12 mA of load alone until the fall side fired, and the cycle repeated (0.865 to 0.93 V at a 7 us period, tt, schematic). The source now runs through a replica of 1/30 of the pass array with its gate on Cc's plate, so the boost fades as the pass turns off. A 1/120 replica left 111 mV of overshoot at 1 nF, and 1/30 gave 77 mV.
 5. No operating point at ss_cold. With 40 um bias devices on the detector gates, gmin and source stepping failed in the extracted core at 15 nF, and the transient fallback left the rise side on. With 10 um devices and 1 pF of coupling the load step converged, but the stability bench at 1 nF, no load, 0.8 V did not, and read 318.9 deg from an unsettled state. 4 um bias devices and 2 pF of coupling keep the gates' time constants at 10 us and more, and both cases now converge.
 
+6. Recovery from an output short in Miller mode (``make shorts``, core extracted, commit 4863c15). During a 60 us short the detectors' AC-coupled gates settle at the shorted level, so on the release the rise detector stays on for the gates' 10 to 90 us, holds GATE up and leaves the output 7 to 15.9% low 100 us after the release at 1 and 15 nF. Attempt 1 held both detector gates on their diodes while the current limit holds GATE, from a flag in ``ldo_ilim`` (a small copy of its pull-up against a weak sink). On the release Cc then lifted GATE with VOUT before the boost was armed again, and the output stayed 52 to 77% low at tt and ff_hot at 1 nF (``short``, 0.1 Ohm, a copy of the merged design). It was not kept, and the case stays open (``miller_short_recovery``).
+
 Current limit
 -------------
 
