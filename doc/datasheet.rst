@@ -109,7 +109,7 @@ After RST_N rises, the controller synchronises the release for two CLK cycles an
      - none
      - 0
 
-The regulation loop then starts in RAMP, where the soft start ramps the reference in 20 to 30 us. RAMP lasts 160 cycles (40 us) in Miller and feed-forward modes and 1600 cycles (400 us) in none mode, so that READY rises only after the slowest 4.7 uF charge. In RUN, READY is asserted and CLK is gated off inside the controller.
+The regulation loop then starts in RAMP, where the soft start ramps the reference in 20 to 30 us. RAMP lasts 200 cycles (50 us) in Miller and feed-forward modes, because the output follows the ramp slowest in feed-forward mode (100 nF at ss_cold is within 4% 43 us after the latch), and 1600 cycles (400 us) in none mode, so that READY rises only after the slowest 4.7 uF charge at the current limit. In RUN, READY is asserted and CLK is gated off inside the controller.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The regulation loop then starts in RAMP, where the soft start ramps the referenc
    * - SENSE
      - up to T2 cycles (6.75 us)
    * - RAMP, Miller and feed-forward
-     - 160 cycles (40 us)
+     - 200 cycles (50 us)
    * - RAMP, none
      - 1600 cycles (400 us)
 
@@ -304,6 +304,31 @@ Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59,
      - Miller
      - transistors
 
+Current limit and slew boost
+----------------------------
+
+The output current is limited to 15.7 to 26.6 mA over the corners, modes and output levels (``benches/ilim_dc.sp``, core extracted), so a short on VOUT draws no more than the limit plus the quiescent current from VIN. The limit stays above 17 mA at 1.14 V and ss_cold, so it never acts at the rated 10 mA. With 4.7 uF the output charges at the limit, and the 400 us wait in none mode covers the slowest charge (270 us at 15.7 mA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short on VOUT, 0.9 V setting, no load
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current into 0.1 Ohm and 1 Ohm, every mode and capacitor
+     - 24.2 to 26.0 mA
+     - 24.2 to 27.0 mA
+     - 23.9 to 25.2 mA
+   * - Recovery within 4% after the release, feed-forward and none modes
+     - 5.8 to 193.7 us, at least 21 us inside C x 0.9 V / I_lim + 50 us
+     - 5.7 to 196.4 us, at least 3.9 us inside
+     - 5.9 to 190.7 us, at least 34 us inside
+
+The figures come from ``make shorts`` (``doc/results/short_circuit.csv``, 60 us shorts, commit 4863c15, core extracted). After a short in Miller mode (1 to 15 nF) the output is not back within 4% 100 us after the release: see Limitations.
+
+In Miller mode a slew boost drives the Miller capacitor's inner plate while the output moves fast. It detects VOUT's rate of change through 2 pF, never a steady error, and it acts only after the soft start. It idles at 1.5 to 1.6 uA and leaves the loop's small-signal margins within 0.65 deg of those without it. The specification's load step at 1 and 15 nF then moves the output by @LS_MILLER@ (``make load-steps``).
+
 Typical curves
 --------------
 
@@ -344,6 +369,7 @@ Limitations
 
 The following are measured and not yet improved. ``signoff/pending`` lists each with its figures.
 
-- In Miller mode (1 to 15 nF) the 0.1 to 10 mA load step with 1 us edges pulls the output down by 231 to 287 mV, and it stays outside 4% for 32 to 45 us (``make load-steps``, tt, ss_cold and ff_hot), because the amplifier's low bias level slews the 60 pF Miller capacitor. A domain that starts in Miller mode needs a slower load step, or 22 nF or more on its output so that it starts in feed-forward mode.
-- At 100 nF the output steps to about 0.49 V within 1.5 us of the latch, ahead of the soft start, and then waits for the reference (``make datasheet-curves``, tt). When LOOP_EN rises, REF and FB both lie below the amplifier's NMOS input range, so the amplifier sources only about 0.4 uA into GATE, while the feed-forward cell, enabled at the same edge and DC-coupled to GATE, sinks 1.3 to 2 uA. GATE falls to 0.23 V within 1 us and the pass array charges the output, with the supply current peaking at 62 mA, until FB reaches about 0.36 V and the pair pulls GATE back up. This was measured on the sign-off's start-up deck at tt from commit 0862c59, core extracted, run to 12 us with a zero-volt source in series with each block's GATE pin. The start-up still settles by 37.5 us, and the circuit has not been changed for it.
+- After an output short in Miller mode (1 to 15 nF) the output is still 4 to 16% low 100 us after the short is removed (``make shorts``), because the slew boost's AC-coupled detectors settle at the shorted level during the short and hold the pass gate up after it. Feed-forward and none modes recover within C x 0.9 V / I_lim + 50 us.
+- In Miller mode a load step with 100 ns edges moves the output by about 210 mV at 1 nF and 90 to 111 mV at 15 nF (``loadstep_modes`` with ``edge=100n``, core extracted), because the boost cannot move the Miller capacitor's charge that fast.
+- At 100 nF the output steps to about 0.49 V within 1.5 us of the latch, ahead of the soft start, and then waits for the reference. When LOOP_EN rises, REF and FB both lie below the amplifier's NMOS input range, so the amplifier sources only about 0.4 uA into GATE, while the feed-forward cell, enabled at the same edge and DC-coupled to GATE, sinks 1.3 to 2 uA (the start-up deck at tt on commit 0862c59, core extracted, with a zero-volt source in series with each block's GATE pin). The current limit caps the step: the supply current peaks at 29.8 to 37.3 mA over the three corners (``startup`` bench, commit 8129123) against 62 mA before it.
 - The routed controller alone does not meet the kit's metal and active density minima (11 to 22% on Metal1 to Metal5), which the chip's own fill must provide.

@@ -4,6 +4,8 @@ horizon-rail is a low-dropout regulator IP on IHP SG13G2 for a processor or acce
 
 No single compensation is stable over that range, so the regulator measures its output capacitance at start-up. With the pass device off, a 1 mA source charges the output while a 4 MHz clock counts the time to 50 mV. The count selects Miller compensation (small capacitors), a feed-forward transconductor (medium) or no compensation (large), and the mode is latched until the next reset. A soft start then ramps the reference in 20 to 30 us and READY rises.
 
+Two parts handle what the small-signal loop does not. A current limit on the pass gate, from a replica of 1/600 of the pass array, holds the output current at 15.7 to 26.6 mA in a short. In Miller mode a slew boost, which sees only fast moves of VOUT through 2 pF, drives the Miller capacitor's inner plate so that a load step no longer waits for the amplifier's low bias level.
+
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, cap_cmim and rppd. The start-up controller is SystemVerilog, synthesised by Yosys to the kit's sg13g2 cells. The start-up runs co-simulate that gate-level netlist in Icarus through ngspice's d_cosim, with every analog block on transistors, and a shorter bench runs the same netlist as the kit's transistor netlists at each corner.
 
 ## Block diagram
@@ -104,6 +106,8 @@ Run the tests:
 | `make startup-cases` | start-up with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, `startup_cases.csv` |
 | `make load-steps` | the specification's load step (0.1 to 10 mA with 1 us edges, and back) in each mode at the smallest and largest capacitor it takes, at tt, ss_cold and ff_hot, `load_steps.csv` and `.png` |
 | `make datasheet-curves` | worst phase margin against capacitance from the band table, supply rejection from 10 Hz to 100 MHz at three corners and the co-simulated start-up at 1 nF and 100 nF (tt), `phase_margin`, `psrr_sweep` and `startup_curves` as `.csv`, and `phase_margin.png`, `psrr.png` and `startup.png` |
+| `make shorts` | output shorts of 0.1 and 1 Ohm, applied for 60 us and removed, in each mode at the smallest and largest capacitor it takes, at tt, ss_cold and ff_hot, `short_circuit.csv` |
+| `make mismatch-margins` | supply rejection at DC and the phase margin at 100 nF, 10 mA and 0.8 V over 20 mismatch seeds at ff_hot and ss_cold, `mismatch_margins.csv` |
 | `make block-benches` | block benches at every corner, `block_benches.csv` |
 | `make crossings` | block benches at five crossings of the ranges, `crossings.csv` |
 | `make model-startup`, `make model-sweep` | the real-number model's 4.7 uF start-up with 0 to 10 mA at three corners, `model_startup.csv` and `model_startup_4u7.png`, and its count, mode, settling and load step from 10 to 220 nF at tt, `model_sweep.csv` |
