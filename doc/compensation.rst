@@ -475,7 +475,7 @@ Core extracted, every corner, the limit's loop holds:
 
 The last two are outside those modes' bands: 1 nF always counts Miller mode, and the regulation loop itself reads -34 to 26 deg at 1 nF in none and feed-forward modes (tt, 1 and 10 mA).
 
-``benches/short.sp`` applies the short from VOUT to ground in a forced mode, holds it for 60 us and releases it (the 4.7 uF runs watch 300 us after release, the others 100 us). The recovery time runs from the release until the output is back within 4% of the set level, and its bound is C x 0.9 V / I_lim + 50 us with I_lim the output current in the short. Core extracted, 0.9 V setting, no load:
+``benches/short.sp`` applies the short from VOUT to ground in a forced mode, holds it for 60 us and releases it (the 4.7 uF runs watch 300 us after release, the others 100 us). The recovery time runs from the release until the output is back within 4% of the set level, and its bound is C x 0.9 V / I_lim + 50 us with I_lim the output current in the short. Core extracted, 0.9 V setting, no load, on the limit's own branch before the merge (``make shorts`` records the merged design in ``doc/results/short_circuit.csv``):
 
 =========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
 Corner     Mode   Cout    Supply, mA  VOUT, mV     Peak, mA     Back, us  Bound, us  Over, mV
@@ -491,6 +491,37 @@ ss_cold    0      4.7 uF  26.9        2.7          48.9         179.5     209.4 
 ff_hot     0      4.7 uF  25.1        2.5          44.5         184.2     221.3      4.0
 =========  =====  ======  ==========  ===========  ===========  ========  =========  ==========
 
-The peak is the output current just after the short is applied, while the limit's loop catches up. The supply current in the short varies by less than 13 nA peak to peak over its last 10 us, so the loop settles without ringing. With 1 Ohm (tt, feed-forward, 100 nF) the output sits at 23.9 mV and recovers in 19.7 us. The overshoot after release stays within 1.6% at every corner, and ff_hot's 14.3 mV in feed-forward mode is the output's own level at no load there (+1.6%). In Miller mode at 1 nF the output misses its bound at tt and ss_cold: on release the output charges 1 nF at the limit in about 40 ns, Cc then lifts GATE with VOUT until the pass turns off, and the output rises only as fast as the amplifier's 0.5 uA low level slews Cc (about 8 mV/us). This is the cause of Miller mode's load-step recovery too.
+The peak is the output current just after the short is applied, while the limit's loop catches up. The supply current in the short varies by less than 13 nA peak to peak over its last 10 us, so the loop settles without ringing. With 1 Ohm (tt, feed-forward, 100 nF) the output sits at 23.9 mV and recovers in 19.7 us. The overshoot after release stays within 1.6% at every corner, and ff_hot's 14.3 mV in feed-forward mode is the output's own level at no load there (+1.6%). On the limit's own branch, before the slew boost was merged, Miller mode at 1 nF missed its bound at tt and ss_cold: on release the output charges 1 nF at the limit in about 40 ns, Cc then lifts GATE with VOUT until the pass turns off, and the output rises only as fast as the amplifier's 0.5 uA low level slews Cc (about 8 mV/us). This is the cause of Miller mode's load-step recovery too.
 
 With the limit the 100 nF start-up at tt (``startup.sp``, feed-forward mode, core extracted) peaks at 39.6 mA from the supply between RST_N release and the ripple window, against 62 mA without it, and still settles in 37.7 us. The output still steps ahead of the soft start, because the feed-forward cell sinks from GATE while the amplifier's inputs lie below its range; the limit only caps the current of that step. At ss_cold the peak is 40.1 mA and at ff_hot 31.8 mA. Because the capped step delivers less of the charge, the ss_cold start-up settles in 46.8 us against 45.7 us without the limit, and the output is 2.99% low when READY rises against 2.47% before.
+
+The slew boost as built
+-----------------------
+
+``circuits/ldo_slew.spice`` holds the boost. VOUT reaches two detector gates through 2 pF of cap_cmim each, and each gate is biased from a stacked diode of 0.25 uA through a long, narrow device on the upper diode's gate, which holds the gate's time constant at 10 us and more (a 20 mV step decays in 9.7 to 93 us). A PMOS detector at 0.5 uA runs against a cascoded 1 uA NMOS reference and answers a fall of VOUT. An NMOS detector at 0.5 uA runs against a 1 uA PMOS reference and answers a rise. Each detector stays off until its current has doubled, so neither sees a steady error. On a fall, an NMOS of 1 um by 0.13 um with 3.7 kOhm in its source sinks 60 to 110 uA from Cc's inner plate (the port TOP of ``ldo_miller``). On a rise, a switch feeds that plate from a replica of 1/30 of the pass array with its gate on the plate, so the source fades as the pass turns off. Each reference diode is also coupled to VOUT through 0.5 pF, which high-passes VOUT at about 70 ns, so the boost stops as VOUT turns and the two detectors do not fire in turn. The cell is enabled in Miller mode, and its detector gates are held on their diodes until SS_DONE, because the soft start moves VOUT by its whole level.
+
+It idles at 1.49 to 1.61 uA, its 0.25 uA bias included, and draws about 1 nA at tt and 73 nA at ff_hot while off. At idle it puts 0.04 nA into the plate at tt and about 10 nA of leakage at ff_hot, and it connects to nothing on GATE. In Miller mode at 1 and 15 nF, 0, 1 and 10 mA and both settings, the stability bench reads 58.9 to 94.6 deg at the three corners, within 0.65 deg of the design without the boost (core extracted, on the boost's own branch before the merge).
+
+The specification's step in Miller mode at 0.9 V (``make load-steps``, ``doc/results/load_steps.csv``, core extracted, the merged design):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 nF
+     - 63.9 / 80.8 mV, 0.45 us / 1.85 us
+     - 64.4 / 69.9 mV, 1.00 us / 1.55 us
+     - 60.4 / 84.1 mV, 0.16 us / 1.93 us
+   * - 15 nF
+     - 55.0 / 40.7 mV, 0.53 us / within 4%
+     - 60.6 / 35.7 mV, 0.63 us / within 4%
+     - 50.9 / 52.3 mV, 2.34 us / 2.08 us
+
+(undershoot / overshoot, then the time outside 4% after the step up / down.)
+
+A step with 100 ns edges moves the output by 212 to 213 mV at 1 nF and 90 to 111 mV at 15 nF (``loadstep_modes`` with ``edge=100n``, on the boost's own branch), because the sink of about 80 uA cannot move the plate's 19 pC that fast.
+
+After an output short the boost does not serve. During the short the detector gates settle at the shorted level, so on the release the rise detector stays on for their 10 to 90 us and holds GATE up. In Miller mode the output is then 4 to 16% low 100 us after the release at 1 and 15 nF (``make shorts``), while feed-forward and none modes recover within their bounds. This stays open as ``miller_short_recovery``, with the first attempt at it in the failures record.

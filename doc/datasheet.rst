@@ -327,7 +327,7 @@ The output current is limited to 15.7 to 26.6 mA over the corners, modes and out
 
 The figures come from ``make shorts`` (``doc/results/short_circuit.csv``, 60 us shorts, commit 4863c15, core extracted). After a short in Miller mode (1 to 15 nF) the output is not back within 4% 100 us after the release: see Limitations.
 
-In Miller mode a slew boost drives the Miller capacitor's inner plate while the output moves fast. It detects VOUT's rate of change through 2 pF, never a steady error, and it acts only after the soft start. It idles at 1.5 to 1.6 uA and leaves the loop's small-signal margins within 0.65 deg of those without it. The specification's load step at 1 and 15 nF then moves the output by @LS_MILLER@ (``make load-steps``).
+In Miller mode a slew boost drives the Miller capacitor's inner plate while the output moves fast. It detects VOUT's rate of change through 2 pF, never a steady error, and it acts only after the soft start. It idles at 1.5 to 1.6 uA and leaves the loop's small-signal margins within 0.65 deg of those without it. The specification's load step at 1 and 15 nF then moves the output by 51 to 64 mV down and 36 to 84 mV up, back within 4% within 2.3 us at tt, ss_cold and ff_hot (``make load-steps``).
 
 Typical curves
 --------------

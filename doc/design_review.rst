@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of horizon-rail was reviewed before any circuit existed, by working concrete cases through it at the worst corner with hand calculations and small behavioural models. A second reading of the plan and the specification added the cases R1 to R5, and a review of the first cut, which read its netlists and benches, ran its CI in a clean clone and tried a co-simulated start-up, added the findings 24 to 30. A review of the third landing, which ran stability and load-step cases on the schematic with the mode forced and worked hand cases through the changed plan, added the findings 31 to 38. Each case is listed below with its severity, the fix that the design carries, and the bench, make target or row that covers it. A case whose part is not built yet says so, and stays on the pending list in ``signoff/pending``.
+The plan of horizon-rail was reviewed before any circuit existed, by working concrete cases through it at the worst corner with hand calculations and small behavioural models. A second reading of the plan and the specification added the cases R1 to R5, and a review of the first cut, which read its netlists and benches, ran its CI in a clean clone and tried a co-simulated start-up, added the findings 24 to 30. A review of the third landing, which ran stability and load-step cases on the schematic with the mode forced and worked hand cases through the changed plan, added the findings 31 to 38. A review of the plan beyond the specification added the findings 39 to 46. Each case is listed below with its severity, the fix that the design carries, and the bench, make target or row that covers it. A case whose part is not built yet says so, and stays on the pending list in ``signoff/pending``.
 
 The whole-circuit start-up bench (``startup``) runs the synthesised controller at gate level in Icarus through ngspice's d_cosim, with every analog block on transistors. ``make startup-cases`` runs the same bench with a charged output, reset pulses, a ramping supply and the 9 kOhm reset load, and records the results in ``doc/results/startup_cases.csv``. ``make block-benches`` runs the block benches at every corner and records them in ``doc/results/block_benches.csv``.
 
@@ -264,10 +264,65 @@ Findings of the third landing's review
    * - 37
      - Miller mode's large-signal load step is slow
      - costs the domain's supply
-     - not fixed: no slew boost was built, because a larger low level raises the output error through the mirrors' offset and the load-tracking tail in Miller mode would lift Gm about thirtyfold at 10 mA, past Miller's top edge; the figure is in the notes on the compensation bands
-     - ``make load-steps`` (``doc/results/load_steps.csv``): Miller mode 231 to 287 mV and 32 to 45 us outside 4% at 1 and 15 nF; feed-forward 12 to 54 mV and none 9 to 12 mV; pending as ``miller_load_step``
+     - a larger low level raises the output error through the mirrors' offset, and the load-tracking tail in Miller mode would lift Gm about thirtyfold at 10 mA, so the slew boost of finding 39 answers it instead
+     - ``make load-steps`` (``doc/results/load_steps.csv``), as for finding 39
    * - 38
      - Mode boundaries were worked out by hand in benches and scripts
      - breaks the locked rows when a threshold moves
      - ``scripts/mode_bounds.py`` reads T1, T2 and ARM_CYCLES from the RTL and writes the benches' boundaries (``build/logic/mode_bounds.spice``); the start-up cases' reset-pulse time, the load steps' capacitors and the count map's seeds come from the same reading
      - ``tests/scripts/test_mode_bounds.py`` (moving T1 or T2 moves the bench modes, the expected modes and the reset pulse) and ``test_load_steps.py``
+
+Findings of the review of the plan beyond the specification
+-----------------------------------------------------------
+
+A review of the landed design (core extracted) ran held-out load steps and an output short with the mode forced, and worked hand cases through the plan for the slew boost, the current limit, feed-forward above its band, the rest of the core drawn and a light load range. Its findings 39 to 46 follow. Findings 43 and 44 belong to the light load range, which is not built yet, and stay on the pending list under ``light_range``. The figures below come from runs on the merged design (core extracted, the three drawn blocks from their layout and the slew boost and current limit from their schematics), named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Miller mode cannot answer a load step: 231 to 287 mV of undershoot and 32 to 45 us outside 4% at 1 and 15 nF, because GATE moves against VOUT only by charging Cc (60 pF) from the 0.5 uA low level
+     - costs the domain's supply
+     - ``ldo_slew``: two AC-coupled detectors on VOUT (2 pF each) against references of twice their 0.5 uA idle current, an NMOS sink (60 to 110 uA) and a replica-fed source on Cc's inner plate, armed after the soft start in Miller mode only; it idles at 1.5 to 1.6 uA
+     - ``miller_undershoot`` row at every corner (60.4 to 64.4 mV on the merged design, ``signoff sim`` at the three corners); ``make load-steps`` (``doc/results/load_steps.csv``)
+   * - 40
+     - A slew boost keyed on a DC offset of FB against REF fires in regulation, where the 4% row allows 28 mV at FB
+     - breaks iq, model_agreement and stability
+     - detection only through the 2 pF coupling from VOUT, whose gates are biased through devices of 10 us and more; the boost's output devices are off at idle, so its DC current into Cc's plate is 0.04 nA at tt and about 10 nA of leakage at ff_hot; it is off in feed-forward mode, so the model needs no part of it
+     - ``iq`` in every mode; ``model_agreement`` (1.35% at tt, the model bench on the merged design); the output error in Miller mode moved by 0.002% at tt and 0.17% at ff_hot and 10 mA (dcreg, nominal)
+   * - 41
+     - A boost pulled from GATE in Miller mode bypasses Cc through Rz (0.5 V within about 11 ns at 50 uA)
+     - breaks Miller-mode stability
+     - the boost drives Cc's inner plate, a new port of ``ldo_miller`` (redrawn, its configuration at SIGNOFF PASS); it puts nothing on GATE; each reference diode is also coupled to VOUT through 0.5 pF, which ends the boost as VOUT turns, so the two detectors do not fire in turn
+     - ``phase_margin_miller`` in ``signoff/ldo_miller.toml``; the stability bench in Miller mode at 1 and 15 nF, 0, 1 and 10 mA, both settings, three corners (58.9 to 94.6 deg, at most 0.65 deg from the design without the boost); ``make load-steps`` at 1 and 15 nF
+   * - 42
+     - The pass array feeds any output short: 156 to 165 mA from VIN into 0.1 Ohm at ff_hot, and 62 mA in the start-up at 100 nF
+     - breaks the domain's supply and the pass array's metal
+     - ``ldo_ilim``: a replica of 1/600 of the pass array with its drain held at VOUT by a cascode, an 80:1 self-cascoded mirror against a 0.5 uA reference from ``ldo_bias``, and a pull-up on GATE, with 0.2 pF and 100 kOhm from GATE to the comparison node; the limit reads 15.7 to 26.6 mA over the corners, modes and output levels
+     - ``short_supply`` and ``startup_supply_peak`` rows; ``make shorts`` (``doc/results/short_circuit.csv``); ``benches/ilim_stb.sp`` (56.7 deg and more at 100 nF and 4.7 uF, 61.9 deg and more in the short); the model's 4.7 uF start-up with the limit as a parameter (``startup_settle_large``, 199.6 us at tt)
+   * - 43
+     - The light range's limit cannot charge 4.7 uF in time, and READY rises early
+     - breaks startup_settle_large and READY
+     - not built: the light load range is not built yet
+     - pending as ``light_range``
+   * - 44
+     - The light range's quiescent current misses 40 uA with a scaling of 5
+     - breaks its own row
+     - not built: the light load range is not built yet
+     - pending as ``light_range``
+   * - 45
+     - Each added row costs CI time that it does not have
+     - breaks CI's time
+     - each new bench was timed at ss_cold before it joined CI (``loadstep_modes`` at 1 nF, 17 s of CPU alone before the boost was merged and 23 s on the merged design, with two other runs beside it; ``short`` at 100 nF with a 20 us short, 51 s alone before the merge and 39 s on the merged design), CI keeps one short case of each part, and the long cases are make targets with recorded results
+     - CI's printed wall time (recorded under ``ci_time`` in ``signoff/pending``)
+   * - 46
+     - Supply rejection and phase margin have no room for mismatch at ff_hot: with 20 seeds, supply rejection at DC spread from 35.73 to 37.08 dB and the phase margin at 100 nF, 10 mA, 0.8 V from 45.4 to 47.4 deg (reproduced on commit 94cda05: 35.73 dB least, sigma 0.37 dB; 45.39 deg least, sigma 0.54 deg)
+     - breaks psrr_dc and phase_margin on some dice
+     - the feed-forward cell's fold mirror 1.5 um long at the same W/L (its output no longer follows the supply step), the lag-lead at 9 kOhm and 45 pF and Cf at 5 pF; supply rejection at DC reads 38.1 dB and more and the locked phase margins 50.7 deg and more without mismatch
+     - ``make mismatch-margins`` (``doc/results/mismatch_margins.csv``, on the merged design: supply rejection at DC 37.75 dB least and 37.26 dB at mean less 3 sigma at ff_hot, 37.91 and 37.17 dB at ss_cold; the phase margin 52.17 deg least and 51.70 deg at mean less 3 sigma at ff_hot, 61.22 and 60.96 deg at ss_cold)

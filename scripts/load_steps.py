@@ -115,7 +115,8 @@ def main():
 
     print(f"load_steps: reading T1 and T2 from {RTL}", flush=True)
     values = mode_bounds.parameters(RTL.read_text())
-    config = signoff_runs.SIGNOFF_CONFIG
+    # The sign-off keeps its one-case bench short, so the 410 us steps here get its time-outs multiplied.
+    config = signoff_runs.config_file(FOLDER / "load_steps.toml", extra="patience = 8\n")
     tasks = [(corner, mode, cout) for corner in CORNERS for mode, cout in mode_capacitors(values)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = list(pool.map(lambda task: run_case(config, *task), tasks))

@@ -81,7 +81,7 @@ With only the domain's 1 nF, the 10 mA load that the start-up bench applies afte
 
 The compensation bands meet at every corner. The phase-margin sweeps (`doc/results/pm_sweep_tt.png`, `pm_sweep_ss_cold.png`, `pm_sweep_ff_hot.png`, core extracted) and the count map give the band table `doc/results/bands.csv`: with T1 = 6 and T2 = 27 all of its 69 rows (tt, ss_cold and ff_hot, each E6 step from 1 nF to 4.7 uF in the mode that the count selects) hold 45 deg, the worst 46.1 deg for feed-forward at 47 nF at ff_hot, and 16 rows are under the aim of 55 deg. Miller takes 1 to 15 nF, feed-forward 22 to 100 nF and none 150 nF and up. A reset shorter than the minimum RST_N low time can leave a capacitor above 150 nF counting short, into feed-forward mode, which holds 45.9 deg and more from 150 nF to 4.7 uF at ff_hot (50.4 at tt, 54.1 at ss_cold; the stability bench after the lag-lead went to 45 pF, see `doc/compensation.rst`). `doc/compensation.rst` holds the band plan, the changed design and the poles and zeros at each band edge, and `doc/failures.rst` records the redesigns and tries. The block benches at five crossings of the ranges (`doc/results/crossings.csv`) show every block working, and every start-up case with a value (`doc/results/startup_cases.csv`) latches the mode meant; the two warm restarts with 4.7 uF gave none (pending as `startup_cases`). `signoff/pending` lists every open row.
 
-`make load-steps` (`doc/results/load_steps.csv` and `.png`, core extracted) records the specification's load step, 0.1 to 10 mA with 1 us edges and back, in each mode at the smallest and largest capacitor it takes: feed-forward moves the output by 12 to 54 mV and none by 9 to 12 mV at every corner, but Miller mode (1 to 15 nF) dips by 231 to 287 mV and stays outside 4% for 32 to 45 us, because the amplifier's 0.5 uA low level slews Cc of 60 pF. A logic domain that starts in Miller mode needs a slower load step, or 22 nF or more on its output so that it starts in feed-forward mode, until a slew boost is built (pending as `miller_load_step`).
+`make load-steps` (`doc/results/load_steps.csv` and `.png`, core extracted) records the specification's load step, 0.1 to 10 mA with 1 us edges and back, in each mode at the smallest and largest capacitor it takes. With the slew boost, Miller mode (1 to 15 nF) moves the output by 51 to 64 mV down and 36 to 84 mV up and is back within 4% within 2.3 us at tt, ss_cold and ff_hot, against 231 to 287 mV and 32 to 45 us without it. In the run on the merged design the feed-forward and none cases stopped at the bench's time-out and gave no value; the run before the boost, which does not act in those modes, read 12 to 54 mV and 9 to 12 mV there. `make shorts` (`doc/results/short_circuit.csv`) records shorts of 0.1 and 1 Ohm in each mode: the supply current stays at 23.9 to 27.0 mA at every corner, feed-forward and none modes recover within C x 0.9 V / I_lim + 50 us, and Miller mode does not recover within 100 us (pending as `miller_short_recovery`).
 
 ## Using it
 
