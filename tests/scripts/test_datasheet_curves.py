@@ -101,7 +101,7 @@ def test_startup_trace_from_release():
     data = datasheet_curves.read_trace(CASES / "datasheet_startup_trace.txt", datasheet_curves.TRACE_COLUMNS)
     trace = datasheet_curves.spice_trace(data, 1.2)
     assert trace["time"][0] == pytest.approx(-2.001e-6)
-    assert trace["end"] == pytest.approx(54e-6 - 2.001e-6)
+    assert trace["end"] == pytest.approx(datasheet_curves.sim_lines.spice_number(datasheet_curves.RIPPLE_START) - 2.001e-6)
     assert math.isnan(trace["mode"][0]) and trace["mode"][-1] == 1
 
 
