@@ -495,6 +495,8 @@ The peak is the output current just after the short is applied, while the limit'
 
 With the limit the 100 nF start-up at tt (``startup.sp``, feed-forward mode, core extracted) peaks at 39.6 mA from the supply between RST_N release and the ripple window, against 62 mA without it, and still settles in 37.7 us. The output still steps ahead of the soft start, because the feed-forward cell sinks from GATE while the amplifier's inputs lie below its range; the limit only caps the current of that step. At ss_cold the peak is 40.1 mA and at ff_hot 31.8 mA. Because the capped step delivers less of the charge, the ss_cold start-up settles in 46.8 us against 45.7 us without the limit, and the output is 2.99% low when READY rises against 2.47% before.
 
+On the merged design, with the slew boost and the current limit in place, feed-forward mode at ff_hot holds 46.2 deg and more from 22 nF to 4.7 uF at 0, 1 and 10 mA and both settings, the worst at 470 and 680 nF and 10 mA (the stability bench over 18 capacitors with the count map's threshold capacitors at ff_hot among them, ``signoff sim`` on commit c03b156, core extracted). The three corners' whole sweeps and the band table were not run again on the merged design.
+
 The slew boost as built
 -----------------------
 

@@ -67,6 +67,8 @@ Soft start. REF is 0 while LOOP_EN is low. A delay td after LOOP_EN it rises as 
 
 Sense path. The source gives Isense = I0 + s VOUT while SENSE_EN is high and its latch is clear. The comparator reads VOUT > Vth a delay tc after VOUT crosses, and only once CMP_EN has been high for tv. The latch is set by the comparator and cleared by DIS. While DIS is high the discharge draws Id tanh(VOUT / Vd), and the hold switch adds VOUT / Rhold while the comparator reads low.
 
+Current limit. The limit is linear in VOUT from I_short at 0 V to I_edge at 0.864 V, the lower edge of the 4% window at 0.9 V, and held at I_edge above it. Its own loop is taken as instant: while LOOP_EN is high and the pass array would carry more than the limit, GATE is set by bisection to where it carries the limit. I_short and I_edge come from ``benches/model/ilim.sp``, the limit, the pass array and the bias block alone with a 20 uA sink on GATE standing in for the saturated amplifier (24.0 and 19.0 mA at tt). The slew boost acts only in Miller mode, which the model's load step does not use, so the model leaves it out.
+
 Divider and minimum pass current. The divider loads VOUT with Rdiv and gives beta of the setting. The bias block draws Imin tanh(VOUT / Vm) with LOOP_EN, and Ihi more with MINP_HI.
 
 Output. The decap node is
