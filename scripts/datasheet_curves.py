@@ -247,11 +247,10 @@ def run_folder(out, bench, name):
 
 def result_figures(done, bench, corner, wanted):
     """The figures of a `signoff sim` run's result line, or a ValueError with what it printed."""
-    for _, figures, text in sim_lines.bench_results(done.stdout, bench, corner):
-        if figures is None or any(name not in figures for name in wanted):
-            raise ValueError(f"{bench} at {corner}: {text[:300]}")
-        return figures
-    raise ValueError(f"{bench} at {corner}: no result line\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
+    try:
+        return sim_lines.first_figures(done.stdout, bench, corner, wanted)
+    except ValueError as error:
+        raise ValueError(f"{bench} at {corner}: {error}\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}") from None
 
 
 def run_psrr(config, corner, conditions):

@@ -45,15 +45,19 @@ def run_case(config, corner, mode, cout):
     done = signoff_runs.simulate(config, BENCH, corner, FOLDER / name,
                                  at={"cout": cout, "step_mode": str(mode), "vsel": "1", "thold": HOLD})
     row = {"corner": corner, "mode": mode, "cout": spice_number(cout)}
-    for _, figures, text in sim_lines.bench_results(done.stdout, BENCH, corner):
-        if figures is None or any(name not in figures for name in FIGURES):
-            row["note"] = "no value: " + text[:200]
-            return row
-        row.update({name: round(figures[name], 3) for name in FIGURES})
-        row["note"] = notice(row)
+    return filled(row, done, BENCH, corner, FIGURES, notice)
+
+
+def filled(row, done, bench, corner, names, judge):
+    """The row with the run's figures and what judge notices in them, or the message in place of figures."""
+    try:
+        figures = sim_lines.first_figures(done.stdout, bench, corner, names)
+    except ValueError as error:
+        row["note"] = f"no value: {error}"
+        print(done.stdout[-2000:], done.stderr[-2000:], file=sys.stderr)
         return row
-    row["note"] = "no value: no result line"
-    print(done.stdout[-2000:], done.stderr[-2000:], file=sys.stderr)
+    row.update({name: round(figures[name], 3) for name in names})
+    row["note"] = judge(row)
     return row
 
 

@@ -3,14 +3,12 @@
 
 import argparse
 import csv
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import load_steps
 import mode_bounds
 import signoff_runs
-import sim_lines
 from sim_lines import spice_number
 
 BENCH = "short"
@@ -55,16 +53,7 @@ def run_case(config, corner, mode, cout, ohms):
                                  at={"cout": cout, "short_mode": str(mode), "vsel": "1", "rshort": ohms,
                                      "thold": HOLD, "trec": window(cout)})
     row = {"corner": corner, "mode": mode, "cout": spice_number(cout), "rshort_ohm": float(ohms)}
-    for _, figures, text in sim_lines.bench_results(done.stdout, BENCH, corner):
-        if figures is None or any(name not in figures for name in FIGURES):
-            row["note"] = "no value: " + text[:200]
-            return row
-        row.update({name: round(figures[name], 3) for name in FIGURES})
-        row["note"] = judged(row)
-        return row
-    row["note"] = "no value: no result line"
-    print(done.stdout[-2000:], done.stderr[-2000:], file=sys.stderr)
-    return row
+    return load_steps.filled(row, done, BENCH, corner, FIGURES, judged)
 
 
 def main():

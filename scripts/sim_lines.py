@@ -48,3 +48,15 @@ def bench_results(stdout, bench, corner):
         except ValueError:
             figures = None
         yield conditions, figures, match[2]
+
+
+def first_figures(stdout, bench, corner, wanted):
+    """The figures of a bench's first result line at one corner, or a ValueError that says what it printed.
+
+    A line without every wanted figure, or no line at all, is no value.
+    """
+    for _, figures, text in bench_results(stdout, bench, corner):
+        if figures is None or any(name not in figures for name in wanted):
+            raise ValueError(text[:200])
+        return figures
+    raise ValueError("no result line")

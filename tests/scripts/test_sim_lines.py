@@ -50,3 +50,12 @@ def test_no_line_gives_nothing():
 @pytest.mark.parametrize("text, value", [("4.7u", 4.7e-6), ("-2.5m", -2.5e-3), ("1e-09", 1e-9), ("10meg", 1e7)])
 def test_spice_numbers(text, value):
     assert sim_lines.spice_number(text) == pytest.approx(value)
+
+
+def test_first_figures_need_every_wanted_name():
+    print("sim_lines: the first line's figures, and no value where one is missing or no line is there")
+    assert sim_lines.first_figures(OUTPUT, "loadstep_modes", "tt", ["undershoot_mv"])["undershoot_mv"] == 61.5
+    with pytest.raises(ValueError, match="no result line"):
+        sim_lines.first_figures(OUTPUT, "loadstep_modes", "ff_hot", ["undershoot_mv"])
+    with pytest.raises(ValueError):
+        sim_lines.first_figures(OUTPUT, "loadstep_modes", "tt", ["recover_up_us"])
