@@ -118,10 +118,10 @@ Run the tests:
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit for each block, `ldo_core` (analog core) and `ldo_top` (core and logic) |
+| `circuits/` | one SPICE subcircuit for each block (the current limit `ldo_ilim` and the slew boost `ldo_slew` among them), `ldo_core` (analog core) and `ldo_top` (core and logic) |
 | `rtl/ldo_ctrl.sv` | start-up controller |
 | `flow/` | synthesis script and the logic's make rules |
-| `scripts/` | SPICE netlist writer for the synthesised logic, mode boundaries read from the RTL's thresholds (`mode_bounds.py`), the configuration and `signoff sim` helper of the recording scripts (`signoff_runs.py`), phase-margin sweep and band table, count map, loop parameters, load steps, start-up cases, block benches, layout rule check, per-corner table of a sign-off run, the real-number model's block runs and records (`model_bench.py`, `model_records.py`) |
+| `scripts/` | SPICE netlist writer for the synthesised logic, mode boundaries read from the RTL's thresholds (`mode_bounds.py`), the configuration and `signoff sim` helper of the recording scripts (`signoff_runs.py`), phase-margin sweep and band table, count map, loop parameters, load steps, output shorts (`shorts.py`), supply rejection and margin under mismatch (`mismatch_margins.py`), start-up cases, block benches, layout rule check, per-corner table of a sign-off run, the real-number model's block runs and records (`model_bench.py`, `model_records.py`) |
 | `benches/` | ngspice decks, one for each specification row and each block check; `benches/lib/` holds the bench sources and the controller's co-simulation wrapper, `benches/model/` the model's block decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `model/` | real-number model of the analog core and its testbench (`doc/model.rst`) |
