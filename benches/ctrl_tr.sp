@@ -30,7 +30,10 @@ Xdut vin 0 clk rst_n cmp cmp_en dis sense_en loop_en boost hi miller_en ff_en
 set num_threads=1
 save vin loop_en mode1 mode0
 
-tran 25n 4.5u
+* Hold the step under 5 ns
+* With READY's 200-cycle wait the synthesised netlist at tt stopped at 2.63 us with 'timestep too
+* small' at rst_n. A 5 ns limit, short against the 250 ns clock, lets all three corners latch Miller.
+tran 25n 4.5u 0 5n
 rusage totaltime
 
 * Mode 50 ns after the loop is enabled

@@ -197,3 +197,11 @@ Feed-forward above its band
 1. The replica mirrored 1:2 into the boost tail, on top of a 45 pF lag-lead capacitor. The dip at 330 nF and 10 mA moved by under 0.6 deg, but 4.7 uF at 10 mA fell from 46.5 to 42.8 deg, because the smaller tail raised Re and lowered GATE's pole, which the 4.7 uF crossover sits just above (ff_hot, extracted). Supply rejection did not move. The mirror stays 1:1, and Cf went from 4 to 5 pF instead.
 2. Supply rejection at DC at ff_hot. A copy of the psrr deck with 0 V sources in GATE's branches showed the feed-forward cell's sink rising 0.68 uA more than its source per volt of supply. Three changes did not help: the cell's lower sink devices twice as long (36.05 dB), the amplifier's lower sink devices twice as long (35.5 dB), and the cell's lower fold devices four times longer (34.4 dB, because the larger drop moved the pair's drain and the cell's balance). Cutting the cell off GATE gave 38.4 dB, which pointed at the fold, whose PMOS output sees the whole supply step. The whole fold is now 1.5 um long at the same W/L (38.2 dB at ff_hot, extracted). 2 um read 38.4 dB on the schematic, but it would put a pole near 3 MHz on the pair's drain, where the 10 mA crossovers at 15 to 22 nF lie, and it was not taken.
 3. The lag-lead capacitor as four devices. ``signoff run signoff/ldo_ffgm.toml`` failed DRC on MIM.g, because the four 86.3 um squares that made Cl = 45 pF are 7448 um2 each, over the kit's 5625 um2 per device. Cl is now six devices of 70.5 um, with a third row of capacitors in the cell's placement.
+
+The whole CI on the merged design
+---------------------------------
+
+``.ci/run`` on commit 513e76b (clean clone, empty HOME) took 3130 s and ended with SIGNOFF FAIL on two rows, while the three drawn blocks signed off.
+
+1. ``ctrl_latch``. The controller's netlist at transistor level stopped at tt with 'timestep too small' at rst_n, 2.63 us into the run, after READY's wait went to 200 cycles and the logic was synthesised again. A step limit of 5 ns on the transient (``benches/ctrl_tr.sp``) let tt, ss_cold and ff_hot latch Miller (``signoff sim``); so did 20 fF in place of 10 fF on every node. The step limit was kept, and no whole CI has run on it.
+2. ``vout_accuracy``. One run of 2160 gave no value: ss_cold, 10 mA, none mode, 1.32 V, 0.8 V, mismatch sample 15, whose operating point fails in gmin and source stepping and then in the transient fallback. It fails alone too, so it is not the load of the machine. It appeared with the slew boost and the current limit in the core, whose disabled or idle nodes are high-ohmic. It is not mended yet and stands on the pending list.
