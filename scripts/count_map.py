@@ -34,7 +34,7 @@ FAILURE = r"\berror\b|time reversal|timestep too small"
 # a whole number of 250 ns cycles is a misread.
 CYCLE_TOLERANCE = 0.1
 
-# A threshold capacitor that counts one off its target moves by the local capacitance per count, at most this many runs
+# Runs that halve the gap between known counts while a threshold capacitor is sought, at most
 EDGE_RUNS = 3
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import signoff_runs
 import sim_lines
-from count_map import expected_mode, thresholds
+from count_map import expected_mode, farads_text, thresholds
 from sim_lines import spice_number
 
 CAPACITORS = ["1n", "1.5n", "2.2n", "3.3n", "4.7n", "6.8n", "10n", "15n", "22n", "33n", "47n", "68n",
@@ -132,18 +132,13 @@ def band_rows(sweeps, counts, t1, t2, corners):
     return selected_rows(*band_inputs(sweeps, counts), t1, t2, corners)
 
 
-def edge_text(farads):
-    """A capacitance off the E6 steps in nF or uF with three digits, as the count map writes it."""
-    return f"{farads * 1e6:.3g}u" if farads >= 1e-6 else f"{farads * 1e9:.3g}n"
-
-
 def selected_rows(worst, seen, t1, t2, corners):
     """The band table's rows for one T1 and T2, from band_inputs."""
     rows = []
     for corner in corners:
         edges = sorted({farads for (place, farads) in seen if place == corner} -
                        {round(spice_number(text), 15) for text in CAPACITORS})
-        texts = sorted(CAPACITORS + [edge_text(farads) for farads in edges], key=spice_number)
+        texts = sorted(CAPACITORS + [farads_text(farads) for farads in edges], key=spice_number)
         for text in texts:
             farads = round(spice_number(text), 15)
             if farads > 4.7e-6 * 1.001:
