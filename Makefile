@@ -52,9 +52,10 @@ poles: logic
 	$(PYTHON) scripts/poles.py --out doc/results/poles.csv -j 1
 
 # load steps in each mode at the smallest and largest capacitor it takes, at three corners, recorded
+# MODE=1 (or a list such as 1,2) runs those modes again and keeps the other rows of the recorded table.
 load-steps: all
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/load_steps.py --out doc/results/load_steps.csv -j 3
+	$(PYTHON) scripts/load_steps.py --out doc/results/load_steps.csv -j 3 $(if $(MODE),--mode $(MODE))
 
 # datasheet curves of phase margin, supply rejection and start-up, recorded
 # The 4.7 uF start-up panel takes the model's trace: MODEL_TRACE=build/model_records/startup_4u7_tt.txt after make model-startup.

@@ -34,7 +34,7 @@ iload vout 0 pwl(0 0.1m {tup} 0.1m {tup + edge} 10m {tdown} 10m {tdown + edge} 0
 .control
 set num_threads=1
 save v(vout)
-* The dip and the release peak at 1 nF form within 100 to 200 ns, so the step stays at 5 ns or less.
+* A 50 ns step read the dip at 1 nF up to 11 mV low, so the step stays at 5 ns.
 tran 10n $&tend 0 5n
 
 * levels and extremes

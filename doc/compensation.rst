@@ -504,7 +504,7 @@ The slew boost as built
 
 It idles at 1.49 to 1.61 uA, its 0.25 uA bias included, and draws about 1 nA at tt and 73 nA at ff_hot while off. At idle it puts 0.04 nA into the plate at tt and about 10 nA of leakage at ff_hot, and it connects to nothing on GATE. In Miller mode at 1 and 15 nF, 0, 1 and 10 mA and both settings, the stability bench reads 58.9 to 94.6 deg at the three corners, within 0.65 deg of the design without the boost (core extracted, on the boost's own branch before the merge).
 
-The specification's step in Miller mode at 0.9 V (``make load-steps``, ``doc/results/load_steps.csv``, core extracted, the merged design):
+The specification's step in Miller mode at 0.9 V (``make load-steps`` on commit f5b4719, the bench's step held at 5 ns, ``doc/results/load_steps.csv``, core extracted, the merged design):
 
 .. list-table::
    :header-rows: 1
@@ -514,16 +514,16 @@ The specification's step in Miller mode at 0.9 V (``make load-steps``, ``doc/res
      - ss_cold
      - ff_hot
    * - 1 nF
-     - 63.9 / 80.8 mV, 0.45 us / 1.85 us
-     - 64.4 / 69.9 mV, 1.00 us / 1.55 us
-     - 60.4 / 84.1 mV, 0.16 us / 1.93 us
+     - 71.6 / 69.2 mV, 0.92 us / 1.70 us
+     - 72.7 / 56.8 mV, 1.01 us / 1.39 us
+     - 71.4 / 98.9 mV, 0.26 us / 2.20 us
    * - 15 nF
-     - 55.0 / 40.7 mV, 0.53 us / within 4%
-     - 60.6 / 35.7 mV, 0.63 us / within 4%
-     - 50.9 / 52.3 mV, 2.34 us / 2.08 us
+     - 55.8 / 41.6 mV, 0.56 us / within 4%
+     - 61.1 / 36.0 mV, 0.65 us / within 4%
+     - 52.3 / 52.9 mV, 4.68 us / 2.16 us
 
 (undershoot / overshoot, then the time outside 4% after the step up / down.)
 
-A step with 100 ns edges moves the output by 212 to 213 mV at 1 nF and 90 to 111 mV at 15 nF (``loadstep_modes`` with ``edge=100n``, on the boost's own branch), because the sink of about 80 uA cannot move the plate's 19 pC that fast.
+A step with 100 ns edges moves the output by 218 to 220 mV at 1 nF and 93 to 112 mV at 15 nF (``loadstep_modes`` with ``edge=100n``, 0.9 V, 20 us hold, ``signoff sim`` at tt, ss_cold and ff_hot on commit f5b4719, core extracted), because the sink of about 80 uA cannot move the plate's 19 pC that fast. At ff_hot and 15 nF the output then oscillates at about 2.2 MHz and 90 mV peak to peak for the whole 20 us that the 10 mA is held, and settles after the release (the same deck with VOUT written out). With the specification's 1 us edges the same case rings for about 4 us and settles. The oscillation stays open as ``miller_fast_step``.
 
-After an output short the boost does not serve. During the short the detector gates settle at the shorted level, so on the release the rise detector stays on for their 10 to 90 us and holds GATE up. In Miller mode the output is then 4 to 16% low 100 us after the release at 1 and 15 nF (``make shorts``), while feed-forward and none modes recover within their bounds. This stays open as ``miller_short_recovery``, with the first attempt at it in the failures record.
+After an output short the boost does not serve. During the short the detector gates settle at the shorted level, so on the release the rise detector stays on for their 10 to 90 us and holds GATE up. In Miller mode at no load the output is then 4 to 16% low 100 us after the release at 1 and 15 nF (``make shorts``), while feed-forward and none modes recover within their bounds. With the full 10 mA load the output stays far below its setting, and it is not back within 4% 250 us after the release (0.52 V at tt 245 to 250 us after it; ``short`` bench, Miller mode, 1 nF, 0.9 V, 0.1 Ohm for 5 us, ``signoff sim`` on commit f5b4719, core extracted). This stays open as ``miller_short_recovery``, with the first attempt at it in the failures record.

@@ -32,7 +32,7 @@ Pins
      - 10 uA bias current, sunk by a diode-connected NMOS
    * - VSEL
      - input
-     - output setting
+     - output setting. Static. Set it before RST_N rises, and change it only while RST_N is low.
    * - CLK
      - input
      - 4 MHz. Needed from RST_N release until READY rises, then gated off inside.
@@ -171,7 +171,7 @@ If you release RST_N with the output still charged, the regulator restarts by it
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59, in a clean clone with an empty HOME on 2026-12-25. "Core extracted" means the error amplifier, the feed-forward cell and the Miller path simulated from their extracted layout (capacitance only) and every other block from its schematic, "model" the real-number model with parameters from block runs at that corner, and "routed" the controller after the stock OpenROAD flow, timed at the slow and the fast Liberty corner. The controller's slack rows have no process corner and are given under tt. Each cell gives the least and greatest value at that corner over the row's conditions. The last two rows are the project's own limits, the others the specification's.
+Every figure below comes from the sign-off run of ``.ci/run`` on commit 513e76b, in a clean clone with an empty HOME on 2026-12-25, on the design with the current limit and the slew boost; no circuit has changed since. That run ended with exit 1 on two rows, which have no figure below: one of the 2160 output-error runs had no operating point (see Limitations), and the controller's transistor netlist stopped at tt. "Core extracted" means the error amplifier, the feed-forward cell and the Miller path simulated from their extracted layout (capacitance only) and every other block from its schematic, "model" the real-number model with parameters from block runs at that corner, and "routed" the controller after the stock OpenROAD flow, timed at the slow and the fast Liberty corner. The controller's slack rows have no process corner and are given under tt. Each cell gives the least and greatest value at that corner over the row's conditions. The last two rows are the project's own limits, the others the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -185,15 +185,15 @@ Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59,
      - From
    * - Output error, 0 to 10 mA, both settings, 1.14 to 1.32 V, each mode (3 sigma, 20 samples)
      - within 4%
-     - -2.44 to +1.76%
-     - -2.77 to +1.68%
-     - -2.18 to +3.21%
+     - not judged
+     - not judged
+     - not judged
      - core extracted
    * - Phase margin, 1 nF, 100 nF and 4.7 uF at 0, 1 and 10 mA, both settings
      - at least 45 deg
-     - 49.6 to 90.1
-     - 52.8 to 90.0
-     - 46.2 to 92.5
+     - 55.3 to 90.1
+     - 58.9 to 90.0
+     - 50.7 to 92.5
      - core extracted
    * - Mode latched for 1 nF, 100 nF and 4.7 uF
      - correct
@@ -209,61 +209,61 @@ Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59,
      - core extracted
    * - Settling within 4% of 0.9 V, 1 nF and 100 nF
      - at most 60 us
-     - 28.8 to 37.5 us
-     - 32.8 to 45.7 us
-     - 25.2 to 31.9 us
+     - 28.7 to 39.9 us
+     - 32.8 to 51.0 us
+     - 25.2 to 32.9 us
      - core extracted
    * - Settling within 4%, both settings, 1 nF and 100 nF
      - at most 60 us
-     - 28.6 to 37.5 us
+     - 28.6 to 39.9 us
      -
      -
      - core extracted
-   * - Settling within 4% of 0.9 V, 4.7 uF
+   * - Settling within 4% of 0.9 V, 4.7 uF, charged at the current limit
      - at most 500 us
-     - 57.8 us
-     - 74.1 us
-     - 40.8 us
+     - 199.6 us
+     - 202.1 us
+     - 196.6 us
      - model
    * - Supply rejection at DC, 10 mA, 1.14 V, 100 nF
      - at least 36 dB
-     - 37.9 dB
-     - 37.6 dB
-     - 36.2 dB
+     - 40.1 dB
+     - 38.3 dB
+     - 38.1 dB
      - core extracted
    * - Supply rejection at 100 kHz
      - at least 20 dB
-     - 28.6 dB
-     - 26.9 dB
-     - 29.0 dB
+     - 26.4 dB
+     - 25.2 dB
+     - 26.5 dB
      - core extracted
    * - Supply rejection at 1 MHz (stretch)
      - at least 10 dB
-     - 21.7 dB
-     - 20.7 dB
-     - 22.6 dB
+     - 21.9 dB
+     - 20.9 dB
+     - 23.1 dB
      - core extracted
    * - Quiescent current at no load, each mode
      - at most 120 uA
-     - 107 to 112 uA
+     - 94.9 to 112.2 uA
      -
      -
      - core extracted
    * - Error amplifier tail margin at 1.14 V
      - at least 0 mV
      -
-     - 250 mV
+     - 249.9 mV
      -
      - amplifier extracted
    * - Undershoot, 0.1 to 10 mA in 1 us, 100 nF (stretch)
      - at most 120 mV
-     - 37.2 mV
-     - 30.2 mV
-     - 49.1 mV
+     - 42.2 mV
+     - 34.4 mV
+     - 56.3 mV
      - core extracted
    * - Model against transistors, that undershoot
      - within 25%
-     - 1.56%
+     - 1.35%
      -
      -
      - model and core extracted
@@ -281,7 +281,7 @@ Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59,
      - RTL
    * - Controller setup and hold slack, 5% derate (slow, fast corner)
      - at least 0 ns
-     - setup 198.2 and 199.3 ns, hold 0.29 and 0.12 ns
+     - setup 198.1 and 199.2 ns, hold 0.29 and 0.12 ns
      -
      -
      - routed
@@ -293,21 +293,23 @@ Every figure below comes from the sign-off run of ``.ci/run`` on commit 0862c59,
      - routed
    * - Output error when READY rises, 1 nF and 100 nF (own limit)
      - within 4%
-     - -0.12 to +0.09%
-     - -2.47 to -0.17%
-     - +0.53 to +0.96%
+     - +0.09 to +0.45%
+     - -1.01 to -0.16%
+     - +0.51 to +1.29%
      - core extracted
    * - Mode latched by the controller's transistor netlist for the count of 1 nF (own limit)
      - Miller
-     - Miller
+     - no value: stopped with 'timestep too small'
      - Miller
      - Miller
      - transistors
 
+The controller's transistor bench now holds its step to 5 ns, and with it all three corners latch Miller (``signoff sim`` on commit 354714b, one run each).
+
 Current limit and slew boost
 ----------------------------
 
-The output current is limited to 15.7 to 26.6 mA over the corners, modes and output levels (``benches/ilim_dc.sp``, core extracted), so a short on VOUT draws no more than the limit plus the quiescent current from VIN. The limit stays above 17 mA at 1.14 V and ss_cold, so it never acts at the rated 10 mA. With 4.7 uF the output charges at the limit, and the 400 us wait in none mode covers the slowest charge (270 us at 15.7 mA).
+The output current is limited to 15.7 to 26.6 mA over the corners, modes and output levels (``benches/ilim_dc.sp``, core extracted), so once the limit's loop has settled a short on VOUT draws no more than the limit plus the quiescent current from VIN. Just after the short is applied, while the limit's loop catches up, the output current peaks at 31.5 to 72.9 mA at no load (``make shorts``, ``doc/results/short_circuit.csv``, commit 4863c15, core extracted), and at 96.1 mA (tt) and 106.1 mA (ss_cold) with 10 mA drawn before the short (``short`` bench, Miller mode, 1 nF, 0.9 V, 0.1 Ohm for 5 us, ``signoff sim`` on commit f5b4719, core extracted). The limit stays above 17 mA at 1.14 V and ss_cold, so it never acts at the rated 10 mA. With 4.7 uF the output charges at the limit, and the 400 us wait in none mode covers the slowest charge (270 us at 15.7 mA).
 
 .. list-table::
    :header-rows: 1
@@ -316,18 +318,22 @@ The output current is limited to 15.7 to 26.6 mA over the corners, modes and out
      - tt
      - ss_cold
      - ff_hot
-   * - Supply current into 0.1 Ohm and 1 Ohm, every mode and capacitor
+   * - Supply current into 0.1 Ohm and 1 Ohm once the limit has settled (the short's last 10 us), every mode and capacitor
      - 24.2 to 26.0 mA
      - 24.2 to 27.0 mA
      - 23.9 to 25.2 mA
+   * - Output current's peak just after the short is applied, every mode and capacitor
+     - 34.7 to 69.0 mA
+     - 33.5 to 72.9 mA
+     - 31.5 to 62.0 mA
    * - Recovery within 4% after the release, feed-forward and none modes
      - 5.8 to 193.7 us, at least 21 us inside C x 0.9 V / I_lim + 50 us
      - 5.7 to 196.4 us, at least 3.9 us inside
      - 5.9 to 190.7 us, at least 34 us inside
 
-The figures come from ``make shorts`` (``doc/results/short_circuit.csv``, 60 us shorts, commit 4863c15, core extracted). After a short in Miller mode (1 to 15 nF) the output is not back within 4% 100 us after the release: see Limitations.
+The figures come from ``make shorts`` (``doc/results/short_circuit.csv``, 60 us shorts, commit 4863c15, core extracted). After a short in Miller mode (1 to 15 nF) the output is not back within 4% 100 us after the release at no load, nor 250 us after it with the full 10 mA load: see Limitations.
 
-In Miller mode a slew boost drives the Miller capacitor's inner plate while the output moves fast. It detects VOUT's rate of change through 2 pF, never a steady error, and it acts only after the soft start. It idles at 1.5 to 1.6 uA and leaves the loop's small-signal margins within 0.65 deg of those without it. The specification's load step at 1 and 15 nF then moves the output by 51 to 64 mV down and 36 to 84 mV up, back within 4% within 2.3 us at tt, ss_cold and ff_hot (``make load-steps``).
+In Miller mode a slew boost drives the Miller capacitor's inner plate while the output moves fast. It detects VOUT's rate of change through 2 pF, never a steady error, and it acts only after the soft start. It idles at 1.5 to 1.6 uA and leaves the loop's small-signal margins within 0.65 deg of those without it. The specification's load step at 1 and 15 nF then moves the output by 52 to 73 mV down and 36 to 99 mV up, back within 4% within 4.7 us at tt, ss_cold and ff_hot (``make load-steps`` on commit f5b4719, core extracted). The largest rise, 99 mV, follows the release at 1 nF and ff_hot, and the slowest return, 4.7 us, follows the step up at 15 nF and ff_hot.
 
 Typical curves
 --------------
@@ -369,7 +375,8 @@ Limitations
 
 The following are measured and not yet improved. ``signoff/pending`` lists each with its figures.
 
-- After an output short in Miller mode (1 to 15 nF) the output is still 4 to 16% low 100 us after the short is removed (``make shorts``), because the slew boost's AC-coupled detectors settle at the shorted level during the short and hold the pass gate up after it. Feed-forward and none modes recover within C x 0.9 V / I_lim + 50 us.
-- In Miller mode a load step with 100 ns edges moves the output by about 210 mV at 1 nF and 90 to 111 mV at 15 nF (``loadstep_modes`` with ``edge=100n``, core extracted), because the boost cannot move the Miller capacitor's charge that fast.
+- One of the sign-off's 2160 output-error runs (ss_cold, 10 mA, none mode, 1.32 V, 0.8 V, mismatch sample 15) finds no operating point, so the run on commit 513e76b did not judge the output error. The other 19 samples of that point and every other run give a value.
+- After an output short in Miller mode (1 to 15 nF) at no load, the output is still 4 to 16% low 100 us after the short is removed (``make shorts``), because the slew boost's AC-coupled detectors settle at the shorted level during the short and hold the pass gate up after it. With the full 10 mA load the output stays far below its setting, and it is not back within 4% 250 us after the release: at tt it reads 0.52 V 245 to 250 us after the release (``short`` bench, Miller mode, 1 nF, 0.9 V, 0.1 Ohm for 5 us, ``signoff sim`` on commit f5b4719, core extracted; the same run at ss_cold stopped with 'timestep too small' 25 us after the release, with the output still under 0.45 V). Feed-forward and none modes recover within C x 0.9 V / I_lim + 50 us.
+- In Miller mode a load step with 100 ns edges moves the output by 218 to 220 mV at 1 nF and 93 to 112 mV at 15 nF (``loadstep_modes`` with ``edge=100n``, 0.9 V, 20 us hold, ``signoff sim`` at tt, ss_cold and ff_hot on commit f5b4719, core extracted), because the boost cannot move the Miller capacitor's charge that fast. At ff_hot and 15 nF the output then oscillates at about 2.2 MHz and 90 mV peak to peak for as long as the 10 mA is held (the whole 20 us of that run), and settles only after the load is released.
 - At 100 nF the output steps to about 0.49 V within 1.5 us of the latch, ahead of the soft start, and then waits for the reference. When LOOP_EN rises, REF and FB both lie below the amplifier's NMOS input range, so the amplifier sources only about 0.4 uA into GATE, while the feed-forward cell, enabled at the same edge and DC-coupled to GATE, sinks 1.3 to 2 uA (the start-up deck at tt on commit 0862c59, core extracted, with a zero-volt source in series with each block's GATE pin). The current limit caps the step: the supply current peaks at 29.8 to 37.3 mA over the three corners (``startup`` bench, commit 8129123) against 62 mA before it.
 - The routed controller alone does not meet the kit's metal and active density minima (11 to 22% on Metal1 to Metal5), which the chip's own fill must provide.

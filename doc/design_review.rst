@@ -275,7 +275,7 @@ Findings of the third landing's review
 Findings of the review of the plan beyond the specification
 -----------------------------------------------------------
 
-A review of the landed design (core extracted) ran held-out load steps and an output short with the mode forced, and worked hand cases through the plan for the slew boost, the current limit, feed-forward above its band, the rest of the core drawn and a light load range. Its findings 39 to 46 follow. Findings 43 and 44 belong to the light load range, which is not built yet, and stay on the pending list under ``light_range``. The figures below come from runs on the merged design (core extracted, the three drawn blocks from their layout and the slew boost and current limit from their schematics), named in each row.
+A review of the landed design (core extracted) ran held-out load steps and an output short with the mode forced, and worked hand cases through the plan for the slew boost, the current limit, feed-forward above its band, the rest of the core drawn and a light load range. Its findings 39 to 46 follow, and finding 47 came from reading the documents against runs on the shipped design. Findings 43 and 44 belong to the light load range, which is not built yet, and stay on the pending list under ``light_range``. The figures below come from runs on the merged design (core extracted, the three drawn blocks from their layout and the slew boost and current limit from their schematics), named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ A review of the landed design (core extracted) ran held-out load steps and an ou
      - Miller mode cannot answer a load step: 231 to 287 mV of undershoot and 32 to 45 us outside 4% at 1 and 15 nF, because GATE moves against VOUT only by charging Cc (60 pF) from the 0.5 uA low level
      - costs the domain's supply
      - ``ldo_slew``: two AC-coupled detectors on VOUT (2 pF each) against references of twice their 0.5 uA idle current, an NMOS sink (60 to 110 uA) and a replica-fed source on Cc's inner plate, armed after the soft start in Miller mode only; it idles at 1.5 to 1.6 uA
-     - ``miller_undershoot`` row at every corner (60.4 to 64.4 mV on the merged design, ``signoff sim`` at the three corners); ``make load-steps`` (``doc/results/load_steps.csv``)
+     - ``miller_undershoot`` row at every corner; ``make load-steps`` (``doc/results/load_steps.csv``, 71.4 to 72.7 mV at 1 nF on commit f5b4719, the bench's step held at 5 ns)
    * - 40
      - A slew boost keyed on a DC offset of FB against REF fires in regulation, where the 4% row allows 28 mV at FB
      - breaks iq, model_agreement and stability
@@ -319,10 +319,15 @@ A review of the landed design (core extracted) ran held-out load steps and an ou
    * - 45
      - Each added row costs CI time that it does not have
      - breaks CI's time
-     - each new bench was timed at ss_cold before it joined CI (``loadstep_modes`` at 1 nF, 17 s of CPU alone before the boost was merged and 23 s on the merged design, with two other runs beside it; ``short`` at 100 nF with a 20 us short, 51 s alone before the merge and 39 s on the merged design), CI keeps one short case of each part, and the long cases are make targets with recorded results
+     - each new bench was timed at ss_cold before it joined CI (``loadstep_modes`` at 1 nF, 199 s of CPU alone with its step held at 5 ns, ``signoff sim`` of the bench of commit f5b4719, under its 10-minute time-out; ``short`` at 100 nF with a 20 us short, 51 s alone before the merge and 39 s on the merged design), CI keeps one short case of each part, and the long cases are make targets with recorded results
      - CI's printed wall time (recorded under ``ci_time`` in ``signoff/pending``)
    * - 46
      - Supply rejection and phase margin have no room for mismatch at ff_hot: with 20 seeds, supply rejection at DC spread from 35.73 to 37.08 dB and the phase margin at 100 nF, 10 mA, 0.8 V from 45.4 to 47.4 deg (reproduced on commit 94cda05: 35.73 dB least, sigma 0.37 dB; 45.39 deg least, sigma 0.54 deg)
      - breaks psrr_dc and phase_margin on some dice
      - the feed-forward cell's fold mirror 1.5 um long at the same W/L (its output no longer follows the supply step), the lag-lead at 9 kOhm and 45 pF and Cf at 5 pF; supply rejection at DC reads 38.1 dB and more and the locked phase margins 50.7 deg and more without mismatch
      - ``make mismatch-margins`` (``doc/results/mismatch_margins.csv``, on the merged design: supply rejection at DC 37.75 dB least and 37.26 dB at mean less 3 sigma at ff_hot, 37.91 and 37.17 dB at ss_cold; the phase margin 52.17 deg least and 51.70 deg at mean less 3 sigma at ff_hot, 61.22 and 60.96 deg at ss_cold)
+   * - 47
+     - The Miller-mode load-step bench let its step grow to 50 ns and read the dip at 1 nF up to 11 mV low
+     - hides margin
+     - the bench's step held at 5 ns
+     - ``miller_undershoot`` row; ``make load-steps``
