@@ -136,15 +136,15 @@ def main():
     config = signoff_runs.config_file(FOLDER / "load_steps.toml", extra="patience = 8\n")
     cases = [(corner, mode, cout) for corner in CORNERS for mode, cout in mode_capacitors(values)]
     tasks = [case for case in cases if case[1] in modes]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        made = {(row["corner"], row["mode"], row["cout"]): row
-                for row in pool.map(lambda task: run_case(config, *task), tasks)}
 
-    # rows of the modes not run again come from the recorded table
+    # rows of the modes not run again come from the recorded table, read before the runs
     earlier, kept = "", {}
     if len(tasks) < len(cases):
         earlier, recorded = read_table(args.out)
         kept = {(row["corner"], row["mode"], row["cout"]): row for row in recorded}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        made = {(row["corner"], row["mode"], row["cout"]): row
+                for row in pool.map(lambda task: run_case(config, *task), tasks)}
     rows = []
     for corner, mode, cout in cases:
         name = (corner, mode, spice_number(cout))
