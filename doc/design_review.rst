@@ -319,7 +319,7 @@ A review of the landed design (core extracted) ran held-out load steps and an ou
    * - 45
      - Each added row costs CI time that it does not have
      - breaks CI's time
-     - each new bench was timed at ss_cold before it joined CI (``loadstep_modes`` at 1 nF, 199 s of CPU alone with its step held at 5 ns, ``signoff sim`` of the bench of commit f5b4719, under its 10-minute time-out; ``short`` at 100 nF with a 20 us short, 51 s alone before the merge and 39 s on the merged design), CI keeps one short case of each part, and the long cases are make targets with recorded results
+     - each new bench was timed at ss_cold before it joined CI (``loadstep_modes`` at 1 nF, 199 s of CPU alone with its step held at 5 ns, ``signoff sim`` of the bench of commit f5b4719, under its 15-minute time-out; ``short`` at 100 nF with a 20 us short, 51 s alone before the merge and 39 s on the merged design), CI keeps one short case of each part, and the long cases are make targets with recorded results
      - CI's printed wall time (recorded under ``ci_time`` in ``signoff/pending``)
    * - 46
      - Supply rejection and phase margin have no room for mismatch at ff_hot: with 20 seeds, supply rejection at DC spread from 35.73 to 37.08 dB and the phase margin at 100 nF, 10 mA, 0.8 V from 45.4 to 47.4 deg (reproduced on commit 94cda05: 35.73 dB least, sigma 0.37 dB; 45.39 deg least, sigma 0.54 deg)

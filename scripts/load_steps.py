@@ -132,8 +132,8 @@ def main():
     modes = [int(mode) for mode in args.mode.split(",")] if args.mode else list(MODES)
     if any(mode not in MODES for mode in modes):
         raise SystemExit(f"load_steps: unknown mode in {args.mode}")
-    # The sign-off keeps its one-case bench short, so the 410 us steps here get its time-outs multiplied.
-    config = signoff_runs.config_file(FOLDER / "load_steps.toml", extra="patience = 8\n")
+    # The 410 us steps here take the bench's time-out, which the sign-off configuration sets for them.
+    config = signoff_runs.SIGNOFF_CONFIG
     cases = [(corner, mode, cout) for corner in CORNERS for mode, cout in mode_capacitors(values)]
     tasks = [case for case in cases if case[1] in modes]
 
